@@ -1,5 +1,6 @@
 leotrim OTA open-loop DC gain under the integrator's phase-2 load
 .include env.inc
+.include ../ip/network.spice
 
 Vsup vsup 0 {vdd}
 Vvin vin_source 0 0.9
@@ -7,13 +8,19 @@ Rvin vin_source vin 1k
 
 Xota vdd 0 ibias ref06 ref09 vg out trim4 trim3 trim2 trim1 trim0 leotrim_ota
 
-* phase 2: S2 (ref13) and S4 on, S1, S2 (ref05) and S3 off
+* switched-capacitor network held in phase 2: S2 on ref13 (D high) and S4 on, S1 and S3 off
 Vp1 p1 0 0
 Vp1b p1b 0 {vdd}
 Vp2 p2 0 {vdd}
 Vp2b p2b 0 0
+Vd d 0 {vdd}
+Vdb db 0 0
+Xnet vdd 0 vin ref05 ref06 ref13 p1 p1b p1 p1b p2 p2b p2 d db vg out leotrim_network
 
-.include phase_network.inc
+* comparator on out, resetting (clk low)
+Vclk clk_source 0 0
+Rclk clk_source clk 50
+Xcmp vdd 0 out ref09 clk q qb leotrim_comparator
 
 * DC bias: out = vg + Vfb through a large inductor, AC test signal in series
 * The ratio v(out)/(v(vg)-v(ref06)) is the OTA's own gain whatever closes the loop. At 1 Hz

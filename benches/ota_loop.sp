@@ -1,5 +1,6 @@
 leotrim OTA loop gain in the integrator, Tian probe at the summing node
 .include env.inc
+.include ../ip/network.spice
 
 Vsup vsup 0 {vdd}
 Vvin vin_source 0 0.9
@@ -7,14 +8,21 @@ Rvin vin_source vin 1k
 
 Xota vdd 0 ibias ref06 ref09 vg_ota out trim4 trim3 trim2 trim1 trim0 leotrim_ota
 
-* switch gates: phase 2 has S2 (ref13) and S4 on, phase 1 has S1 and S3 on
+* switched-capacitor network held in one phase: phase 2 has S2 on ref13 (D high) and S4 on,
+* phase 1 has S1 and S3 on
 .param phase2=1
 Vp1 p1 0 {vdd*(1-phase2)}
 Vp1b p1b 0 {vdd*phase2}
 Vp2 p2 0 {vdd*phase2}
 Vp2b p2b 0 {vdd*(1-phase2)}
+Vd d 0 {vdd}
+Vdb db 0 0
+Xnet vdd 0 vin ref05 ref06 ref13 p1 p1b p1 p1b p2 p2b p2 d db vg out leotrim_network
 
-.include phase_network.inc
+* comparator on out, resetting (clk low)
+Vclk clk_source 0 0
+Rclk clk_source clk 50
+Xcmp vdd 0 out ref09 clk q qb leotrim_comparator
 
 * DC bias: out = vg + 0.3 V through a large inductor, open at the crossover
 Lfb out feedback 1meg

@@ -1,69 +1,14 @@
 * leotrim integrator: parasitic-insensitive, non-inverting, one sampling capacitor
 
+.include network.spice
+
 .subckt leotrim_integrator vdd vss ibias vin ref05 ref06 ref09 ref13 p1 p1b p1d p1db p2 p2b p2d p2db
 + d db vout trim4 trim3 trim2 trim1 trim0
 
 * amplifier, with its trim
 xota vdd vss ibias ref06 ref09 vg vout trim4 trim3 trim2 trim1 trim0 leotrim_ota
 
-* Cs, 1 pF: bottom plate on the driven side, top plate on the summing side
-xcs1 csr csl sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcs2 csr csl sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-
-* Ci, 2 pF: bottom plate on the OTA output
-xci1 vg vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xci2 vg vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xci3 vg vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xci4 vg vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-
-* S1, vin onto Cs in phase 1 (delayed phase, bottom-plate sampling)
-xs1n vin p1d csl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* lvt so the gate conducts at 0.9 V from 1.62 V
-xs1p vin p1db csl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* S2, the 1-bit DAC level onto Cs in phase 2
-xs2hn ref13 sel13 csl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs2hp ref13 sel13b csl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs2ln ref05 sel05 csl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs2lp ref05 sel05b csl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* S3, Cs top plate to ref06 in phase 1 (early phase)
-* small: 0.6 V node, nfet does the work; Ron*Cs about 1.5 ns at ss_cold
-xs3n csr p1 ref06 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3p csr p1b ref06 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* S3 dummies on the floating plate take back half the channel charge
-xs3dn csr p1b csr vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xs3dp csr p1 csr vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* S4, Cs top plate to the summing node in phase 2 (early phase)
-xs4n csr p2 vg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs4p csr p2b vg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* S4 dummies on the summing node
-xs4dn vg p2b vg vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xs4dp vg p2 vg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* DAC select, sel13 = p2d and d, sel05 = p2d and db
-xg13pa sel13b p2d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg13pb sel13b d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg13na sel13b p2d g13m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg13nb g13m d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi13p sel13 sel13b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi13n sel13 sel13b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-xg05pa sel05b p2d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg05pb sel05b db vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg05na sel05b p2d g05m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg05nb g05m db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi05p sel05 sel05b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi05n sel05 sel05b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads, estimated
-* Cs and Ci bottom plates, about 20 fF a picofarad over the substrate
-Cwcsl csl vss 20f
-Cwvout vout vss 40f
-Cwcsr csr vss 5f
-Cwvg vg vss 10f
-Cwsel sel13 vss 3f
-Cwsel05 sel05 vss 3f
+* switches and capacitors
+xnet vdd vss vin ref05 ref06 ref13 p1 p1b p1d p1db p2 p2b p2d d db vg vout leotrim_network
 
 .ends leotrim_integrator

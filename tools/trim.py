@@ -62,7 +62,7 @@ def code_name(code):
 
 
 def capacitor_ratio(netlist):
-    """Cs/Ci from the MIM instances named xcs... and xci... in the integrator's netlist."""
+    """Cs/Ci from the MIM instances named xcs... and xci... in the switched-capacitor network's netlist."""
     text = re.sub(r"\n\+", " ", netlist)
     areas = {"xcs": 0.0, "xci": 0.0}
     for line in text.splitlines():
@@ -74,7 +74,7 @@ def capacitor_ratio(netlist):
         count = values.get("m", values.get("mult", 1))
         areas[words[0][:3].lower()] += count * (values["w"] + 0.15) * (values["l"] + 0.15)
     if not areas["xcs"] or not areas["xci"]:
-        raise ValueError("no xcs or no xci instance of cap_mim_m3_1 in the integrator")
+        raise ValueError("no xcs or no xci instance of cap_mim_m3_1 in the network")
     return areas["xcs"] / areas["xci"]
 
 
@@ -323,9 +323,10 @@ def main():
     except (KeyError, ValueError) as error:
         fail(script, f"environment: {error}")
     integrator, environment = Path("ip/integrator.spice"), Path("benches/env.inc")
+    network = Path("ip/network.spice")
 
     try:
-        ratio = capacitor_ratio(integrator.read_text())
+        ratio = capacitor_ratio(network.read_text())
 
         # switch term
         # Each temperature starts from the preamble that centred vout at the one before, because the
