@@ -19,12 +19,22 @@ xmod vdd 0 vin ref05 ref06 ref09 ref13 ibias clk trim4 trim3 trim2 trim1 trim0 d
 Cdout dout 0 20f
 
 .save v(clk) v(dout) v(vsup) i(vsup) i(vr05) i(vr06) i(vr09) i(vr13) v(vins) i(vin) v(clks) i(vclk) v(ibias)
-.tran 5n {tclk0+273*tper}
+.save v(xmod.p1) v(xmod.vout) v(ref09)
 
 .control
 set wr_singlescale
 set wr_vecnames
-run
+
+* pacing window at this corner, from the third cycle of a short run
+tran 5n 4.5u
+let half = 0.5 * vecmax(v(vsup))
+meas tran p1_rise trig v(clk) val=$&half rise=3 targ v(xmod.p1) val=$&half rise=3
+meas tran p1_fall trig v(clk) val=$&half fall=3 targ v(xmod.p1) val=$&half fall=3
+alterparam tdecide = $&p1_rise
+alterparam treset = $&p1_fall
+reset
+
+tran 5n 136.30078125u
 
 * power from every bench source into the modulator, over the counted cycles 17 to 272
 let tper = 1/2.048e6
@@ -35,5 +45,5 @@ meas tran pavg avg ptotal from=$&tcount0 to=$&tcount1
 let power_mw = pavg*1e3
 print power_mw
 
-wrdata ones.txt v(clk) v(dout)
+wrdata ones.txt v(clk) v(dout) v(xmod.p1) v(xmod.vout) v(ref09)
 .endc

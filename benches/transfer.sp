@@ -18,18 +18,28 @@ Rclk clks clk 50
 xmod vdd 0 vin ref05 ref06 ref09 ref13 ibias clk trim4 trim3 trim2 trim1 trim0 dout leotrim
 Cdout dout 0 20f
 
-.save v(clk) v(dout)
-.tran 5n {tclk0+273*tper}
+.save v(clk) v(dout) v(vsup) v(xmod.p1) v(xmod.vout) v(ref09)
 
 .control
 set wr_singlescale
 set wr_vecnames
-run
-wrdata transfer_m03.txt v(clk) v(dout)
+
+* pacing window at this corner, from the third cycle of a short run
+tran 5n 4.5u
+let half = 0.5 * vecmax(v(vsup))
+meas tran p1_rise trig v(clk) val=$&half rise=3 targ v(xmod.p1) val=$&half rise=3
+meas tran p1_fall trig v(clk) val=$&half fall=3 targ v(xmod.p1) val=$&half fall=3
+alterparam tdecide = $&p1_rise
+alterparam treset = $&p1_fall
+reset
+
+* the three levels, 272 cycles each (tclk0 + 273 tper)
+tran 5n 136.30078125u
+wrdata transfer_m03.txt v(clk) v(dout) v(xmod.p1) v(xmod.vout) v(ref09)
 alter vin dc=0.9
-run
-wrdata transfer_0.txt v(clk) v(dout)
+tran 5n 136.30078125u
+wrdata transfer_0.txt v(clk) v(dout) v(xmod.p1) v(xmod.vout) v(ref09)
 alter vin dc=1.2
-run
-wrdata transfer_p03.txt v(clk) v(dout)
+tran 5n 136.30078125u
+wrdata transfer_p03.txt v(clk) v(dout) v(xmod.p1) v(xmod.vout) v(ref09)
 .endc

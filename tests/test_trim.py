@@ -163,8 +163,9 @@ def test_integrator_offsets(ratio):
 
 
 def test_integrator_too_few_cycles():
+    short = integrator_wave(1.0e-3, 0.6e-3, 0.5, cycles=trim.WARMUP_CYCLES + trim.COUNTED_CYCLES - 1)
     with pytest.raises(WaveError):
-        trim.integrator_offsets(integrator_wave(1.0e-3, 0.6e-3, 0.5, cycles=20), VDD, 0.5)
+        trim.integrator_offsets(short, VDD, 0.5)
 
 
 # decks

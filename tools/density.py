@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ones density of the modulator's dout, sampled where clk falls."""
+"""Ones density of the modulator's dout, sampled where clk falls, and the count of wrong decisions."""
 
 import argparse
 import os
@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from decisions import decision_figures, decisions
 from waveform import WaveError, crossings, fail, print_figures, read_columns, value_at
 
 FULL_SCALE = 0.4
@@ -51,6 +52,10 @@ def main():
     parser.add_argument("--skip", type=int, default=16)
     parser.add_argument("--count", type=int, default=256)
     parser.add_argument("--tdout", action="store_true")
+    parser.add_argument("--decisions", action="store_true")
+    parser.add_argument("--comparator-clock", default="v(xmod.p1)")
+    parser.add_argument("--vout", default="v(xmod.vout)")
+    parser.add_argument("--reference", default="v(ref09)")
     args = parser.parse_args()
     script = os.path.basename(sys.argv[0])
 
@@ -59,16 +64,26 @@ def main():
     if args.skip < 0 or args.count < 1:
         fail(script, "skip must be 0 or more and count 1 or more")
 
-    densities, delays = [], []
+    names = ["v(clk)", "v(dout)"]
+    if args.decisions:
+        names += [args.comparator_clock, args.vout, args.reference]
+
+    densities, delays, overdrives, decided = [], [], [], []
     for path in args.files:
         try:
-            wave = read_columns(path, ["v(clk)", "v(dout)"])
+            wave = read_columns(path, names)
             bits, counted = sample_bits(wave, args.vdd, args.skip, args.count)
             if args.tdout:
                 found = dout_delays(wave, args.vdd, counted)
                 if not found:
                     raise WaveError("dout never changes in the counted cycles")
                 delays += found
+            if args.decisions:
+                overdrive, made = decisions(wave, args.vdd, args.comparator_clock, args.vout, args.reference)
+                if len(made) < args.skip + args.count:
+                    raise WaveError(f"{len(made)} decisions, {args.skip + args.count} needed")
+                overdrives.append(overdrive)
+                decided.append(made)
         except WaveError as error:
             fail(script, f"{path}: {error}")
         densities.append(float(np.mean(bits)))
@@ -82,6 +97,8 @@ def main():
         figures["error_max"] = max(abs(value - ideal_density(level)) for value, level in zip(densities, args.level))
     if args.tdout:
         figures["tdout_ns"] = max(delays) * 1e9
+    if args.decisions:
+        figures.update(decision_figures(np.concatenate(overdrives), np.concatenate(decided)))
     print_figures(figures)
 
 
