@@ -4,9 +4,9 @@ import numpy as np
 
 from waveform import WaveError, crossings, value_at
 
-# The runs hold no mismatch and no noise, so a contradiction below this is the comparator's own
-# offset in the loop (up to 4.8 mV at ff_cold) and is left to the loop, which shapes it like the
-# pair's 3.6 mV sigma in silicon. Above it the latch has failed.
+# About three sigma of the comparator pair's offset (3.6 mV), which the loop must tolerate in
+# silicon anyway. It also covers the contradictions of up to 6.5 mV seen in the mismatch-free
+# runs, which carry no noise. Above it the latch has failed.
 THRESHOLD = 10e-3
 
 # vout is read this long before p1 crosses half supply, while Ci still holds it
