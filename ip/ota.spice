@@ -50,14 +50,4 @@ XCC comp out sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56 $ 0.7 pF, 14 MHz at ss_h
 * code moves it up.
 XTRIM vdd vss tailbias ref09 ref06 mirror stage1 trim4 trim3 trim2 trim1 trim0 leotrim_trimdac
 
-* wire loads
-Cwtail tail vss 15f $ pair and tail routing
-Cwmirror mirror vss 10f $ pair drains to the mirror
-Cwstage1 stage1 vss 15f $ to M6, Rz and the trim array
-Cwcomp comp vss 5f $ Rz to Cc
-Cwout out vss 20f $ M6, M7 and Cc
-Cwccbot out vss 14f $ Cc bottom plate, 20 fF/pF
-Cwtailbias tailbias vss 20f $ across the 90 tail fingers
-Cwpbias pbias vss 10f $ to the M7 array
-
 .ends leotrim_ota

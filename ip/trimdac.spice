@@ -95,11 +95,4 @@ XMB2 stage1 gate_b2 source2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.65 l=4.44 ad=1.0
 XMA3 mirror gate_a3 source3 vdd sky130_fd_pr__pfet_01v8_lvt w=3.65 l=4.44 ad=1.0585 as=1.0585 pd=7.88 ps=7.88 mult=8 m=8 $ 8 units at the main pair's W/L per current, 16 um2
 XMB3 stage1 gate_b3 source3 vdd sky130_fd_pr__pfet_01v8_lvt w=3.65 l=4.44 ad=1.0585 as=1.0585 pd=7.88 ps=7.88 mult=8 m=8 $ 8 units at the main pair's W/L per current, 16 um2
 
-* wire loads
-Cwmirror mirror vss 10f $ array to the load nodes
-Cwstage1 stage1 vss 10f $ array to the load nodes
-Cwgate_a gate_a vss 5f $ sign swap to the group switches
-Cwgate_b gate_b vss 5f $ sign swap to the group switches
-Cwtailbias tailbias vss 10f $ along the unit tails
-
 .ends leotrim_trimdac
