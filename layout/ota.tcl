@@ -272,11 +272,13 @@ proc mos_terminals {name kind key fingers nets y0} {
             set drain_end [expr {min($drain_end, $xs)}]
         }
     }
-    hwire metal2 $x_source $source_end $low 0.16
-    hwire metal2 $drain_end $x_drain $high 0.16
+    rect metal2 [expr {$x_source - 0.185}] [expr {$low - 0.16}] [expr {$source_end + 0.13}] [expr {$low + 0.16}]
+    rect metal2 [expr {$drain_end - 0.13}] [expr {$high - 0.16}] [expr {$x_drain + 0.185}] [expr {$high + 0.16}]
     set half [expr {max($nf * $pitch / 2.0 - 0.145, 0.2)}]
     set top [expr {$cy + $w / 2.0}]
+    set bottom [expr {$cy - $w / 2.0}]
     rect metal1 [expr {$cx - $half}] [expr {$top + 0.2}] [expr {$cx + $half}] [expr {$top + 0.52}]
+    rect metal1 [expr {$cx - $half}] [expr {$bottom - 0.52}] [expr {$cx + $half}] [expr {$bottom - 0.2}]
     via1 $cx [expr {$top + 0.36}]
     return [list [list $source $x_source $low] [list $gate $cx [expr {$top + 0.36}]] [list $drain $x_drain $high]]
 }
@@ -363,7 +365,7 @@ foreach row $rows height $row_height {
                 set cx [expr {($x1 + $x2) / 2.0}]
                 set cy [expr {$y + $h / 2.0}]
                 lappend mim_drops [list [lindex $nets 0] [expr {$cx - 4}] [expr {$cy + 5}] metal4]
-                lappend drops [list [lindex $nets 1] [expr {$cx + 4}] [expr {$cy + 5}]]
+                lappend drops [list [lindex $nets 1] [expr {$cx + 4}] [expr {$cy + 5}] plate]
             }
         }
     }
@@ -427,10 +429,10 @@ foreach row $rows height $row_height {
         dict lappend channel_nets $net $ty
     }
     foreach drop $drops {
-        lassign $drop net x from
+        lassign $drop net x from plate
         set ty [expr {$base + [dict get $track_of $net] * $track_pitch}]
-        via2 $x $from
-        vwire metal3 $x $from $ty 0.15
+        if {$plate eq ""} { via2 $x $from }
+        vwire metal3 $x [expr {min($from, $ty - 0.5)}] $ty 0.15
         via2 $x $ty
     }
     foreach drop $mim_drops {
@@ -439,6 +441,7 @@ foreach row $rows height $row_height {
         vwire metal4 $x $from $ty 0.2
         via3 $x $ty
         via2 $x $ty
+        vwire metal3 $x [expr {$ty - 0.3}] [expr {$ty + 0.3}] 0.2
     }
     set y [expr {$base + [llength $track_end] * $track_pitch + 0.6}]
     incr row_index
@@ -449,7 +452,7 @@ foreach row $rows height $row_height {
 foreach net $trunks {
     set x [dict get $trunk_x $net]
     set levels [lsort -real [dict get $channel_nets $net]]
-    vwire metal3 $x [lindex $levels 0] [lindex $levels end] 0.15
+    vwire metal3 $x [expr {[lindex $levels 0] - 0.4}] [expr {[lindex $levels end] + 0.4}] 0.15
     foreach level $levels { via2 $x $level }
     if {$net in $ports} {
         set level [lindex $levels end]
