@@ -1,5 +1,6 @@
 leotrim OTA loop gain in the integrator, Tian probe at the summing node
 .include env.inc
+.include ../ip/comparator.spice
 
 Vsup vsup 0 {vdd}
 Vvin vin_source 0 0.9

@@ -51,39 +51,29 @@ proc vwire {layer x y1 y2 half} {
     rect $layer [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
 }
 
-# row contents, bottom to top: {instance kind size nets ?fingers?}
+# rows, bottom to top: {instance kind size nets ?fingers?}
 # Mosfet nets are {d g s}; a resistor's are {top bottom}; the MIM's are {top bottom}.
-set rows {}
 
-set row {}
-foreach name {XDML1 XML1A XML2A XML2B XML1B XDML2} nets {
-    {vss vss vss} {mirror mirror vss} {stage1 mirror vss} {stage1 mirror vss} {mirror mirror vss} {vss vss vss}
-} {
-    lappend row [list $name nfet mirror $nets 1]
-}
-lappend row {XMB0A nfet mb {ibias ibias vss}} {XMB0B nfet mb {ibias ibias vss}} \
-    {XMB1 nfet mb {tailbias ibias vss}} {XMB3 nfet mb3 {pbias ibias vss}} {XM6 nfet m6 {out stage1 vss}}
+# trim logic and bias
+set logic_p {}
+set logic_n {}
 foreach bit {4 3 2 1 0} in {trim4 trim3 trim2 trim1 trim0} low {sign_b on3_b on2_b on1_b on0_b} \
         high {sign on3 on2 on1 on0} {
-    lappend row [list XMI${bit}AN nfet logic_n [list $low $in vss]] [list XMI${bit}BN nfet logic_n [list $high $low vss]]
+    lappend logic_p [list XMI${bit}AP pfet logic_p [list $low $in vdd]] [list XMI${bit}BP pfet logic_p [list $high $low vdd]]
+    lappend logic_n [list XMI${bit}AN nfet logic_n [list $low $in vss]] [list XMI${bit}BN nfet logic_n [list $high $low vss]]
 }
-lappend row {XMW1 nfet switch {gate_a sign_b tap1}} {XMW2 nfet switch {gate_b sign_b ref06}} \
+lappend logic_p {XMB4 pfet mb4 {pbias pbias vdd}}
+lappend logic_n {XMW1 nfet switch {gate_a sign_b tap1}} {XMW2 nfet switch {gate_b sign_b ref06}} \
     {XMW3 nfet switch {gate_a sign ref06}} {XMW4 nfet switch {gate_b sign tap1}}
 foreach group {0 1 2 3} {
-    lappend row [list XMSA$group nfet switch [list gate_a$group on$group gate_a]] \
+    lappend logic_n [list XMSA$group nfet switch [list gate_a$group on$group gate_a]] \
         [list XMRA$group nfet switch [list gate_a$group on${group}_b ref06]] \
         [list XMSB$group nfet switch [list gate_b$group on$group gate_b]] \
         [list XMRB$group nfet switch [list gate_b$group on${group}_b ref06]]
 }
-lappend rows $row
-
-set row {}
-foreach bit {4 3 2 1 0} in {trim4 trim3 trim2 trim1 trim0} low {sign_b on3_b on2_b on1_b on0_b} \
-        high {sign on3 on2 on1 on0} {
-    lappend row [list XMI${bit}AP pfet logic_p [list $low $in vdd]] [list XMI${bit}BP pfet logic_p [list $high $low vdd]]
-}
-lappend row {XMB4 pfet mb4 {pbias pbias vdd}}
-lappend rows $row
+lappend logic_n {XMB0A nfet mb {ibias ibias vss}} {XMB0B nfet mb {ibias ibias vss}} \
+    {XMB1 nfet mb {tailbias ibias vss}} {XMB3 nfet mb3 {pbias ibias vss}}
+set rows [list $logic_p $logic_n]
 
 # tail, diode and unit tails: equal fingers, dummies at the row ends
 lappend rows {
@@ -102,26 +92,6 @@ lappend rows {
     {XDT4 pfet finger {vdd vdd vdd}}
 }
 
-# trim units: a group of k units is k repeated A/B units
-set row [list {XDU1 lvt unit {vdd vdd vdd}}]
-set count 0
-foreach group {0 1 2 2 3} repeat {1 2 2 2 1} {
-    for {set i 0} {$i < $repeat} {incr i} {
-        incr count
-        lappend row [list XMA${group}_$count lvt unit [list mirror gate_a$group source$group]] \
-            [list XMB${group}_$count lvt unit [list stage1 gate_b$group source$group]]
-    }
-}
-lappend row {XDU2 lvt unit {vdd vdd vdd}}
-lappend rows $row
-set row [list {XDU3 lvt unit {vdd vdd vdd}}]
-for {set i 0} {$i < 7} {incr i} {
-    incr count
-    lappend row [list XMA3_$count lvt unit {mirror gate_a3 source3}] [list XMB3_$count lvt unit {stage1 gate_b3 source3}]
-}
-lappend row {XDU4 lvt unit {vdd vdd vdd}}
-lappend rows $row
-
 # input pair, cross-quad: A (vg, mirror) and B (ref06, stage1) diagonal
 lappend rows {
     {XDQ1 lvt pair {vdd vdd vdd} 1}
@@ -136,15 +106,29 @@ lappend rows {
     {XDQ4 lvt pair {vdd vdd vdd} 1}
 }
 
-# second stage, Cc and Rz, then the trim divider from ref09 down to ref06
-set row {
-    {XM7A pfet m7 {out pbias vdd}}
-    {XM7B pfet m7 {out pbias vdd}}
-    {XM7C pfet m7 {out pbias vdd}}
-    {XM7D pfet m7 {out pbias vdd}}
-    {XCC mim cc {comp out}}
-    {XRZ res rz {stage1 comp}}
+# trim units: a group of k units is k repeated units, the A side in one row and the
+# B side right above it, so that the mirror and stage1 buses each run along one row only
+foreach side {A B} drain {mirror stage1} gate {gate_a gate_b} {
+    set row [list [list XDU${side}1 lvt unit {vdd vdd vdd}]]
+    set count 0
+    foreach group {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3} {
+        incr count
+        lappend row [list XM${side}${group}_$count lvt unit [list $drain $gate$group source$group]]
+    }
+    lappend row [list XDU${side}2 lvt unit {vdd vdd vdd}]
+    lappend rows $row
 }
+
+# load mirror interdigitated, M6, Rz and Cc, M7, then the trim divider from ref09 to ref06
+set row {}
+foreach name {XDML1 XML1A XML2A XML2B XML1B XDML2} nets {
+    {vss vss vss} {mirror mirror vss} {stage1 mirror vss} {stage1 mirror vss} {mirror mirror vss} {vss vss vss}
+} {
+    lappend row [list $name nfet mirror $nets 1]
+}
+lappend row {XM6 nfet m6 {out stage1 vss}} {XRZ res rz {stage1 comp}} {XCC mim cc {comp out}} \
+    {XM7A pfet m7 {out pbias vdd}} {XM7B pfet m7 {out pbias vdd}} \
+    {XM7C pfet m7 {out pbias vdd}} {XM7D pfet m7 {out pbias vdd}}
 for {set i 15} {$i >= 1} {incr i -1} {
     set upper [expr {$i == 15 ? "ref09" : "tap$i"}]
     set lower [expr {$i == 1 ? "ref06" : "tap[expr {$i - 1}]"}]
@@ -170,7 +154,13 @@ set trunks {}
 dict for {net list} $net_rows {
     if {[llength [lsort -unique $list]] > 1 || $net in $ports} { lappend trunks $net }
 }
-set trunks [lsort $trunks]
+# the loop's own nodes nearest the devices, to keep their tracks short, with the
+# supplies between the mirror and stage1 tracks
+set near {tail vg ref06 vdd mirror vss stage1 out}
+set far {}
+foreach net [lsort $trunks] { if {$net ni $near} { lappend far $net } }
+set trunks [concat $far [lmap net $near {expr {$net in $trunks ? $net : ""}}]]
+set trunks [lsearch -all -inline -not $trunks ""]
 set trunk_x {}
 set x 0.5
 foreach net $trunks {
@@ -425,7 +415,7 @@ foreach row $rows height $row_height {
     foreach item $order {
         lassign $item net lo hi
         set ty [expr {$base + [dict get $track_of $net] * $track_pitch}]
-        hwire metal2 $lo $hi $ty 0.2
+        hwire metal2 $lo $hi $ty 0.15
         dict lappend channel_nets $net $ty
     }
     foreach drop $drops {
