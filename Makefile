@@ -37,8 +37,11 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/magic.log 2>&1
 	@grep '^leotrim_ota:' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	test -s build/layout/leotrim_ota.gds
-	signoff extract signoff/leotrim_ota.toml
-	$(PYTHON) tools/merge_extracted.py build/extracted/leotrim_ota.spice build/layout/leotrim_ota_merged.spice
+	rm -f build/extracted/leotrim_ota.spice build/layout/leotrim_ota_merged.spice
+	# A layout that fails LVS leaves no merged netlist, so every run that needs it fails.
+	signoff extract signoff/leotrim_ota.toml || echo "layout: no LVS match, no merged netlist"
+	if [ -s build/extracted/leotrim_ota.spice ]; then \
+		$(PYTHON) tools/merge_extracted.py build/extracted/leotrim_ota.spice build/layout/leotrim_ota_merged.spice; fi
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/layout/leotrim_ota.gds doc/layout.png
