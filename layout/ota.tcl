@@ -9,7 +9,7 @@ array set size {
     m7        {w 60.2  l 2    nf 4}
     mb        {w 2     l 2    nf 1}
     mb3       {w 2     l 4    nf 1}
-    mb4       {w 10.95 l 2    nf 3}
+    mb4       {w 10.95 l 2    nf 1}
     finger    {w 1.2   l 2    nf 1}
     unit      {w 3.65  l 4.44 nf 1}
     logic_n   {w 0.5   l 0.15 nf 1}
@@ -62,7 +62,6 @@ foreach bit {4 3 2 1 0} in {trim4 trim3 trim2 trim1 trim0} low {sign_b on3_b on2
     lappend logic_p [list XMI${bit}AP pfet logic_p [list $low $in vdd]] [list XMI${bit}BP pfet logic_p [list $high $low vdd]]
     lappend logic_n [list XMI${bit}AN nfet logic_n [list $low $in vss]] [list XMI${bit}BN nfet logic_n [list $high $low vss]]
 }
-lappend logic_p {XMB4 pfet mb4 {pbias pbias vdd}}
 lappend logic_n {XMW1 nfet switch {gate_a sign_b tap1}} {XMW2 nfet switch {gate_b sign_b ref06}} \
     {XMW3 nfet switch {gate_a sign ref06}} {XMW4 nfet switch {gate_b sign tap1}}
 foreach group {0 1 2 3} {
@@ -119,7 +118,8 @@ foreach side {A B} drain {mirror stage1} gate {gate_a gate_b} {
     lappend rows $row
 }
 
-# load mirror interdigitated, M6, Rz and Cc, M7, then the trim divider from ref09 to ref06
+# load mirror interdigitated, M6, Rz and Cc, M7 and its diode, then the trim divider from
+# ref09 to ref06
 set row {}
 foreach name {XDML1 XML1A XML2A XML2B XML1B XDML2} nets {
     {vss vss vss} {mirror mirror vss} {stage1 mirror vss} {stage1 mirror vss} {mirror mirror vss} {vss vss vss}
@@ -128,7 +128,7 @@ foreach name {XDML1 XML1A XML2A XML2B XML1B XDML2} nets {
 }
 lappend row {XM6 nfet m6 {out stage1 vss}} {XRZ res rz {stage1 comp}} {XCC mim cc {comp out}} \
     {XM7A pfet m7 {out pbias vdd}} {XM7B pfet m7 {out pbias vdd}} \
-    {XM7C pfet m7 {out pbias vdd}} {XM7D pfet m7 {out pbias vdd}}
+    {XM7C pfet m7 {out pbias vdd}} {XM7D pfet m7 {out pbias vdd}} {XMB4 pfet mb4 {pbias pbias vdd}}
 for {set i 15} {$i >= 1} {incr i -1} {
     set upper [expr {$i == 15 ? "ref09" : "tap$i"}]
     set lower [expr {$i == 1 ? "ref06" : "tap[expr {$i - 1}]"}]
