@@ -13,7 +13,7 @@ units (drains on stage1) are now in rows of their own, one above the other, so e
 along one row. The trunks of the loop's nodes sit nearest the devices, with vdd and vss between
 mirror and stage1, which brought their coupling down to 6 fF. M6, Rz and Cc sit together at
 the left of the top row, next to the load mirror, which shortened stage1's track there. The
-extracted core then gave 55.2 degrees at ff_hot and passed ota_pm at every corner, with about
-120 and 110 fF left on the mirror and stage1 nodes. The margin is thin, and most of the
-remaining wiring is the length of the trim unit rows and of the trunks, so a larger load mirror
-or a shorter core needs this row rechecked.
+extracted core then gave 55.2 degrees at ff_hot, with about 120 and 110 fF left on the mirror
+and stage1 nodes. Drawing MB4 as one finger (see the note on the pbias mirror's finger width)
+raised it to 58.2 degrees. Most of the remaining wiring is the length of the trim unit rows and
+of the trunks, so a larger load mirror needs this row rechecked.
