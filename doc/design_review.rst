@@ -3,7 +3,9 @@ Design review
 
 The plan was checked before any circuit was designed, from the requirements and the plan alone,
 by working concrete cases through it by hand calculation. Nothing was simulated in that check. A
-second reading of the plan and the specification later added one case (R8). Each row gives the
+second reading of the plan and the specification later added one case (R8), and a reading of the
+first circuit's netlists, waveforms and CI run added R9 to R19. Rows whose fix is not in the
+design yet say so, with the figure that shows it. Each row gives the
 failing case, its severity, the fix now in the design, and the bench or run that covers it.
 
 .. list-table::
@@ -80,3 +82,58 @@ failing case, its severity, the fix now in the design, and the bench or run that
        and ``gain_db`` is the lowest of the three.
      - ``ota_gain`` at every corner (``ota_ac`` also prints each level's gain). Schematic: lowest
        62.4 dB at 0.5 V out at ff_hot, 77.3 dB at 1.3 V out at ss_cold.
+   * - R9
+     - After a -0.4 V step at tt, vout is still 0.24 mV from its final value 100 ns after phase 2 rises: a component of about 65 ns at the edge of the 0.1 % band.
+     - high
+     - Not done yet. Probing pbias and tailbias in the settling bench traced it to pbias, kicked 2.2 mV through the gate-drain capacitance of M7 and recovering through its diode. Planned: a bypass on pbias and a faster diode.
+     - ``settling``; the probe run (settling, tt, schematic) found pbias 0.84 mV and vout 0.24 mV off at 100 ns. On the extracted core settle_ns is 164 ns at ss_hot, an open item.
+   * - R10
+     - The untrimmed sigma is above budget and the small nfet load mirror sets the flicker noise (100 nV/rtHz at 10 kHz).
+     - medium
+     - Not done yet: a larger, longer load mirror with a low gm_n/gm_p.
+     - DC offset at code 0 over the 20 seeds, tt, schematic: sigma 1.47 mV against 1.2 mV. ``ota_noise`` 100 nV/rtHz at tt (schematic). Both open items.
+   * - R11
+     - 62.4 dB of gain at ff_hot with vout at 0.5 V leaves 2.4 dB before extraction.
+     - medium
+     - Not done yet: more output resistance in the second stage, at least 66 dB at every corner.
+     - ``ota_gain`` on the extraction: 56.4 dB at ff_hot and 59.8 dB at ss_hot, both at 0.5 V out, so the row is an open item.
+   * - R12
+     - Wrong latch decisions are kept away only by time-step pacing, and nothing counts them.
+     - medium
+     - Every ones and transfer run reads vout against ref09 1 ns before p1 rises and counts the decisions whose dout contradicts it by more than 10 mV. Rows of the project's own hold the count to 0.
+     - ``decision_errors_ones`` at every corner and ``decision_errors_transfer`` at tt: 0 on the schematic, the largest contradiction below threshold 6.8 mV (transfer, tt).
+   * - R13
+     - Every modulator run applies the references to an unpowered chip.
+     - low
+     - No circuit change. The datasheet gives absolute maximum ratings and the power-up order.
+     - The datasheet.
+   * - R14
+     - A CI run took 148 CPU-minutes and one 272-cycle run 207 s alone; transfer was the critical path.
+     - high
+     - Breakpoints only around p1's edges, measured per corner in a pre-run; shorter trim transients; time-outs that fit a 2-core machine.
+     - A ones run at tt at 0.60 of the old pacing's CPU time side by side (about 124 s scaled, against 120 s, an open item). The CI log prints its total.
+   * - R15
+     - A layout extracted finger by finger doubles the devices that every clocked run simulates.
+     - high
+     - The simulated extraction merges parallel fingers (232 MOSFETs to 64), through signoff's own-extraction key.
+     - A 272-cycle ones run at tt on the merged extraction took 1.18 times the schematic's CPU time, side by side.
+   * - R16
+     - A circuit fault in ota.spice is hidden once the OTA is simulated from its layout.
+     - high
+     - The circuit fault patches the clock generator, which is still simulated as a schematic. The layout fault draws Rz a tenth as long.
+     - The [[fault]] entries: the clock generator's phase 2 gated by the raw phase 1 fails ``nonoverlap`` (-5.4 ns at tt); the short Rz fails ``ota_pm`` (36.6 deg at ff_hot, extracted).
+   * - R17
+     - The OTA benches load the OTA with a copy of the integrator's network.
+     - medium
+     - One subcircuit, leotrim_network, holds the switches, Cs, Ci and the select gates; the integrator and the three OTA benches instantiate it.
+     - ``ota_ac``, ``ota_loop`` and ``ota_noise`` on the shared network; the figures did not move (72.94 dB and 73.8 deg at tt, schematic).
+   * - R18
+     - The phase margin left for extraction and for a larger load mirror is a few degrees.
+     - high
+     - Partly: the A and B trim units sit in rows of their own beside the load mirror, and the loop's trunks are kept apart. The schematic check with 30 fF added is not met.
+     - ``ota_pm`` on the extraction: 58.2 deg at ff_hot, which meets 55. With 30 fF added on the schematic: 59.4 deg at ff_hot against the 62 wanted, an open item.
+   * - R19
+     - The model's locked rows cannot see a gain slip or a millivolt offset error.
+     - medium
+     - Waits for the model: the model fault is chosen by the numbers, and a row compares the integrator's state with the transistor run's.
+     - Not built yet (the model is an open item).

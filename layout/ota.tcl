@@ -1,11 +1,12 @@
 # leotrim_ota, drawn from the kit's device generators (run by make layout)
 
 # device sizes, as in ip/ota.spice and ip/trimdac.spice
-# w is the schematic's width, drawn as nf fingers of w/nf; the mirror halves are one finger each.
+# w is the schematic's width, drawn as nf fingers of w/nf. The load mirror and M6 stay one finger
+# each at the schematic's width, because the kit bins its models by finger width.
 array set size {
     pair      {w 60    l 2    nf 4}
-    mirror    {w 3.6   l 3    nf 2}
-    m6        {w 6     l 1    nf 2}
+    mirror    {w 3.6   l 3    nf 1}
+    m6        {w 6     l 1    nf 1}
     m7        {w 60.2  l 2    nf 4}
     mb        {w 2     l 2    nf 1}
     mb3       {w 2     l 4    nf 1}
@@ -118,11 +119,11 @@ foreach side {A B} drain {mirror stage1} gate {gate_a gate_b} {
     lappend rows $row
 }
 
-# load mirror interdigitated, M6, Rz and Cc, M7 and its diode, then the trim divider from
+# load mirror between dummies, M6, Rz and Cc, M7 and its diode, then the trim divider from
 # ref09 to ref06
 set row {}
-foreach name {XDML1 XML1A XML2A XML2B XML1B XDML2} nets {
-    {vss vss vss} {mirror mirror vss} {stage1 mirror vss} {stage1 mirror vss} {mirror mirror vss} {vss vss vss}
+foreach name {XDML1 XML1 XML2 XDML2} nets {
+    {vss vss vss} {mirror mirror vss} {stage1 mirror vss} {vss vss vss}
 } {
     lappend row [list $name nfet mirror $nets 1]
 }
