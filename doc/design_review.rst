@@ -85,8 +85,8 @@ failing case, its severity, the fix now in the design, and the bench or run that
    * - R9
      - After a -0.4 V step at tt, vout is still 0.24 mV from its final value 100 ns after phase 2 rises: a component of about 65 ns at the edge of the 0.1 % band.
      - high
-     - Not done yet. Probing pbias and tailbias in the settling bench traced it to pbias, kicked 2.2 mV through the gate-drain capacitance of M7 and recovering through its diode. Planned: a bypass on pbias and a faster diode.
-     - ``settling``; the probe run (settling, tt, schematic) found pbias 0.84 mV and vout 0.24 mV off at 100 ns. On the extracted core settle_ns is 164 ns at ss_hot, an open item.
+     - Not in the design yet. Probing pbias and tailbias in the settling bench traced it to pbias, kicked 2.2 mV through the gate-drain capacitance of M7 and recovering through its diode. A trial bypass of about 3.4 pF on pbias gave 80.8 ns at ss_hot on the schematic and 83.7 ns on a trial drawing (settling, extracted), which needs a better place in the core before it lands.
+     - ``settling``; the probe run (settling, tt, schematic) found pbias 0.84 mV and vout 0.24 mV off at 100 ns. On the extracted core settle_ns is 162 ns at ss_hot, an open item.
    * - R10
      - The untrimmed sigma is above budget and the small nfet load mirror sets the flicker noise (100 nV/rtHz at 10 kHz).
      - medium
@@ -96,7 +96,7 @@ failing case, its severity, the fix now in the design, and the bench or run that
      - 62.4 dB of gain at ff_hot with vout at 0.5 V leaves 2.4 dB before extraction.
      - medium
      - Not done yet: more output resistance in the second stage, at least 66 dB at every corner.
-     - ``ota_gain`` on the extraction: 56.4 dB at ff_hot and 59.8 dB at ss_hot, both at 0.5 V out, so the row is an open item.
+     - ``ota_gain`` on the extraction: 61.5 dB at ff_hot and 65.0 dB at ss_hot, both at 0.5 V out, which meets the row of 60 dB but not the 66 dB wanted; an open item.
    * - R12
      - Wrong latch decisions are kept away only by time-step pacing, and nothing counts them.
      - medium
@@ -115,7 +115,7 @@ failing case, its severity, the fix now in the design, and the bench or run that
    * - R15
      - A layout extracted finger by finger doubles the devices that every clocked run simulates.
      - high
-     - The simulated extraction merges parallel fingers (232 MOSFETs to 64), through signoff's own-extraction key.
+     - The simulated extraction merges parallel fingers (229 MOSFETs to 64), through signoff's own-extraction key.
      - A 272-cycle ones run at tt on the merged extraction took 1.18 times the schematic's CPU time, side by side.
    * - R16
      - A circuit fault in ota.spice is hidden once the OTA is simulated from its layout.
@@ -131,7 +131,7 @@ failing case, its severity, the fix now in the design, and the bench or run that
      - The phase margin left for extraction and for a larger load mirror is a few degrees.
      - high
      - Partly: the A and B trim units sit in rows of their own beside the load mirror, and the loop's trunks are kept apart. The schematic check with 30 fF added is not met.
-     - ``ota_pm`` on the extraction: 58.2 deg at ff_hot, which meets 55. With 30 fF added on the schematic: 59.4 deg at ff_hot against the 62 wanted, an open item.
+     - ``ota_pm`` on the extraction: 59.2 deg at ff_hot, which meets 55. With 30 fF added on the schematic: 59.4 deg at ff_hot against the 62 wanted, an open item.
    * - R19
      - The model's locked rows cannot see a gain slip or a millivolt offset error.
      - medium

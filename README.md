@@ -17,24 +17,29 @@ so the step tracks the input pair's transconductance over temperature.
 
 ## Results
 
-Figures from the schematic with estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). Where
-the value is the worst over the corners, the run names the corner that gave it. No block is drawn
-yet, so the rows that the specification holds on the extracted layout are judged on the schematic.
+Figures at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold
+(1.98 V, -40 C) and ff_hot (1.98 V, 125 C). Where the value is the worst over the corners, the run
+names the corner that gave it. The OTA core is drawn, and every bench that holds it simulates its
+extracted netlist. The other blocks are schematics with estimated wire loads. The extracted column
+is from the CI run of `signoff run`.
 
-| row | limit | value | run |
-|---|---|---|---|
-| OTA DC gain under the integrator's load, lowest of vout = 0.5, 0.9, 1.3 V | at least 60 dB | 62.4 dB | ota_ac, ff_hot, schematic |
-| phase margin in the integrator's feedback, lower of both phases | at least 55 deg | 61.6 deg | ota_loop, ff_hot, schematic |
-| integrator settling to 0.1 % of a 0.4 V step | at most 150 ns | 96 ns | settling, ss_hot, schematic |
-| input offset after a 27 C trim, -40 to 125 C, 20 seeds | within 0.8 mV | 0.52 mV worst of 20 seeds (code -12 to +9) | trim, tt, schematic |
-| untrimmed offset, sigma of 20 seeds | reported | 1.45 mV | trim, tt, schematic |
-| ones density at +0.2 V over 256 cycles | 0.73 to 0.77 | 0.750 at every corner | ones, schematic |
-| worst density error at -0.3, 0 and +0.3 V | at most 0.02 | 0 | transfer, tt, schematic |
-| power while converting | at most 0.3 mW | 0.172 mW | ones, tt, schematic |
-| OTA input noise at 10 kHz, estimated from .noise (stretch) | below 40 nV/rtHz | 100 nV/rtHz, not met | ota_noise, tt, schematic |
-| SNDR in 4 kHz at -6 dBFS, 1 kHz | at least 60 dB | not built (model) | |
-| model against transistors, ones density | within 0.01 | not built (model) | |
+| row | limit | schematic | extracted core | run |
+|---|---|---|---|---|
+| OTA DC gain under the integrator's load, lowest of vout = 0.5, 0.9, 1.3 V | at least 60 dB | 62.4 dB | 61.5 dB | ota_ac, ff_hot |
+| phase margin in the integrator's feedback, lower of both phases | at least 55 deg | 61.6 deg | 59.2 deg | ota_loop, ff_hot |
+| integrator settling to 0.1 % of a 0.4 V step | at most 150 ns | 96 ns | 162 ns, not met | settling, ss_hot |
+| input offset after a 27 C trim, -40 to 125 C, 20 seeds | within 0.8 mV | 0.52 mV | 0.59 mV | trim, tt |
+| untrimmed offset, sigma of 20 seeds | reported | 1.45 mV | 0.96 mV | trim, tt |
+| ones density at +0.2 V over 256 cycles | 0.73 to 0.77 | 0.750 at every corner | 0.750 at every corner | ones |
+| wrong comparator decisions (own row) | 0 | 0 at every corner | 0 at every corner | ones, transfer |
+| worst density error at -0.3, 0 and +0.3 V | at most 0.02 | 0 | 0 | transfer, tt |
+| power while converting | at most 0.3 mW | 0.172 mW | 0.176 mW | ones, tt |
+| OTA input noise at 10 kHz, estimated from .noise (stretch) | below 40 nV/rtHz | 100 nV/rtHz, not met | | ota_noise, tt |
+| SNDR in 4 kHz at -6 dBFS, 1 kHz | at least 60 dB | not built (model) | | |
+| model against transistors, ones density | within 0.01 | not built (model) | | |
+
+The drawn core alone (`signoff run signoff/leotrim_ota.toml`) passes DRC, LVS and the phase-margin
+row at every corner, and is 34,091 um2.
 
 The datasheet (doc/datasheet.rst) has the pins, the timing and the trim procedure. Every row that
 is not met and every part not built yet stands in `signoff/pending`.
@@ -45,15 +50,18 @@ Two commands do all the set-up and work. The first runs the modulator on transis
 typical corner and prints its ones density and power; the second passes the tests.
 
 ```
-make demo     # ones density at +0.2 V and power, tt, schematic
-make test     # script tests, then signoff run on every configuration in signoff/
+make demo     # ones density at +0.2 V and power, tt
+make test     # script tests, the drawn core, then signoff run on every configuration in signoff/
 ```
 
-`make sim BENCH=settling CORNER=ss_hot` runs one bench at one corner while designing.
+`make sim BENCH=settling CORNER=ss_hot` runs one bench at one corner while designing. `make layout`
+draws the core into build/layout/, checks it against the schematic and writes the extracted
+netlist that the benches simulate, and `make layout-png` draws doc/layout.png from it.
 
-The project needs these tools on the machine: ngspice, Python 3 with numpy (pytest for the tests,
+The project needs these tools on the machine: ngspice, Magic and netgen, Python 3 with numpy (pytest for the tests,
 installed by `make setup`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's
 sign-off command. `signoff run signoff/leotrim.toml` judges every row of the specification, and
+`signoff run signoff/leotrim_ota.toml` the drawn core alone (DRC, LVS and the phase margin), and
 its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 failed stands in `signoff/pending`, the list of open items.
 
@@ -61,9 +69,10 @@ failed stands in `signoff/pending`, the list of open items.
 
 | folder | contents |
 |---|---|
-| ip/ | one hand-written SPICE subcircuit a file: ota, trimdac, integrator, comparator, clkgen, leotrim (top level) |
+| ip/ | one hand-written SPICE subcircuit a file: ota, trimdac, network (switches and capacitors), integrator, comparator, clkgen, leotrim (top level) |
+| layout/ | the Magic Tcl script that draws the core leotrim_ota from the kit's device generators |
 | benches/ | ngspice decks, one a bench, and the shared bench environment `env.inc` |
-| tools/ | density, settling, SNDR and trim-search scripts (Python with numpy) |
-| tests/ | tests of the scripts, with their inputs in tests/cases/ |
+| tools/ | density, decision, settling, SNDR and trim-search scripts, the extraction merge and the plots (Python) |
+| tests/ | tests of the scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the limits (a locked copy), the configuration and the open items |
 | doc/ | datasheet, design review, design failure notes |
