@@ -10,8 +10,14 @@
 XMB0A ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units of MB1
 XMB0B ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units of MB1
 XMB1 tailbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA to the tail diode
-XMB3 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2.7 uA
-XMB4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10.95 l=2 ad=3.1755 as=3.1755 pd=22.48 ps=22.48 $ 1/22 of M7
+XMB3A pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units of MB1, 10 uA
+XMB3B pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units of MB1, 10 uA
+* The pbias diode carries 10 uA, so that pbias recovers from the kick through M7's Cgd
+* within about 25 ns. At 2.7 uA its 65 ns time constant set the integrator's settling tail.
+XMB4A pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10.95 l=2 ad=3.1755 as=3.1755 pd=22.48 ps=22.48 $ four make 1/5.5 of M7, in M7's width bin
+XMB4B pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10.95 l=2 ad=3.1755 as=3.1755 pd=22.48 ps=22.48 $ four make 1/5.5 of M7, in M7's width bin
+XMB4C pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10.95 l=2 ad=3.1755 as=3.1755 pd=22.48 ps=22.48 $ four make 1/5.5 of M7, in M7's width bin
+XMB4D pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10.95 l=2 ad=3.1755 as=3.1755 pd=22.48 ps=22.48 $ four make 1/5.5 of M7, in M7's width bin
 
 * tail diode and tail
 * The tail, its diode and the trim unit tails are all one finger (w=1.2 l=2), because the
@@ -31,19 +37,21 @@ XMI3 stage1 ref06 tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 
 XMI4 mirror vg tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 240 um2 a side
 
 * load mirror
-XML1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=3 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 0.7 mV share, mirror pole
-XML2 stage1 mirror vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=3 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 0.7 mV share, mirror pole
+* Its offset share referred to the input falls as 1/L in strong inversion, whatever the width.
+* The width keeps Vgs low, so the pair has 0.37 V across it when fast and hot.
+XML1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=6 ad=4.176 as=4.176 pd=29.38 ps=29.38 $ 0.37 mV share, low flicker noise
+XML2 stage1 mirror vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=6 ad=4.176 as=4.176 pd=29.38 ps=29.38 $ 0.37 mV share, low flicker noise
 
 * second stage, 55 uA
-XM6 out stage1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Vgs tracks the load diode
+XM6 out stage1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ Vgs tracks the load diode, gain at 0.5 V out
 XM7A out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60.2 l=2 ad=17.458 as=17.458 pd=120.98 ps=120.98 $ low Vdsat at 1.3 V out
 XM7B out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60.2 l=2 ad=17.458 as=17.458 pd=120.98 ps=120.98 $ low Vdsat at 1.3 V out
 XM7C out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60.2 l=2 ad=17.458 as=17.458 pd=120.98 ps=120.98 $ low Vdsat at 1.3 V out
 XM7D out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60.2 l=2 ad=17.458 as=17.458 pd=120.98 ps=120.98 $ low Vdsat at 1.3 V out
 
 * compensation, Cc bottom plate (c1) on out
-XRZ stage1 comp vss sky130_fd_pr__res_high_po w=1.41 l=26 $ about 2.5/gm2 at tt
-XCC comp out sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56 $ 0.7 pF, 14 MHz at ss_hot
+XRZ stage1 comp vss sky130_fd_pr__res_high_po w=1.41 l=30 $ zero near the output pole
+XCC comp out sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.88 pF, margin for the mirror pole
 
 * offset trim
 * A positive code (trim4 low) moves v(vg) - v(ref06) down by 0.267 mV a step, a negative
