@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup demo sim plots layout layout-png check signoff test clean
+.PHONY: all setup demo sim plots layout layout-png check signoff crossings test clean
 
 all: test
 
@@ -52,6 +52,27 @@ check: setup
 # every configuration in signoff/, each to its verdict
 signoff: layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# each block's benches at the crossings of the ranges, outside CI
+CROSSINGS_CONFIG := crossings/leotrim_crossings.toml
+CROSSINGS := ss_cold ff_hot_low ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot
+CROSSINGS_BENCHES := ones settling ota_ac ota_loop comparator clkgen
+CROSSINGS_SCHEMATIC := ota_ac ota_loop
+CROSSINGS_JOBS ?= 6
+
+# The ones runs are listed first because they are the longest. Every run goes ahead when
+# another fails; xargs then exits non-zero, and so does the target, after the figures.
+crossings: layout
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	status=0; \
+	{ for bench in $(CROSSINGS_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done; \
+	  for bench in $(CROSSINGS_SCHEMATIC); do for corner in $(CROSSINGS); do echo $$bench $$corner --schematic; done; done; } | \
+	xargs -P $(CROSSINGS_JOBS) -L 1 sh -c 'out=build/crossings/$$1-$$2$${3:+-schematic}; \
+		signoff sim $(CROSSINGS_CONFIG) $$1 --corner $$2 $$3 --out $$out >$$out.log 2>&1 || exit 1' run || status=1; \
+	grep -H -E '^(row |[a-z_]+ [a-z_]+: )' build/crossings/*.log; \
+	echo "crossings: CPU time (user, system) of the shell, then of the runs:"; times; \
+	exit $$status
 
 test: check signoff
 
