@@ -26,7 +26,7 @@ sim:
 # datasheet plots, from the trim curve and the settling bench at tt
 plots: setup
 	$(PYTHON) -m pip install --quiet matplotlib
-	signoff sim $(CONFIG) trim_curve settling --corner tt --out build/plots
+	signoff sim $(CONFIG) trim_curve settling --corner tt --schematic --out build/plots
 	$(PYTHON) tools/plot_datasheet.py --trim build/plots/spec/trim_curve/tt/trim_curve.txt \
 		--settling build/plots/spec/settling/tt/settling.txt --vdd 1.8 --out doc
 
@@ -57,7 +57,8 @@ signoff: layout
 CROSSINGS_CONFIG := crossings/leotrim_crossings.toml
 CROSSINGS := ss_cold ff_hot_low ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot
 CROSSINGS_BENCHES := ones settling ota_ac ota_loop comparator clkgen
-CROSSINGS_SCHEMATIC := ota_ac ota_loop
+CROSSINGS_SCHEMATIC := ota_ac ota_loop ota_loop_wire
+CROSSINGS_LOCKED := tt ss_hot ff_cold ff_hot
 CROSSINGS_JOBS ?= 6
 
 # The ones runs are listed first because they are the longest. Every run goes ahead when
@@ -67,7 +68,7 @@ crossings: layout
 	mkdir -p build/crossings
 	status=0; \
 	{ for bench in $(CROSSINGS_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done; \
-	  for bench in $(CROSSINGS_SCHEMATIC); do for corner in $(CROSSINGS); do echo $$bench $$corner --schematic; done; done; } | \
+	  for bench in $(CROSSINGS_SCHEMATIC); do for corner in $(CROSSINGS_LOCKED) $(CROSSINGS); do echo $$bench $$corner --schematic; done; done; } | \
 	xargs -P $(CROSSINGS_JOBS) -L 1 sh -c 'out=build/crossings/$$1-$$2$${3:+-schematic}; \
 		signoff sim $(CROSSINGS_CONFIG) $$1 --corner $$2 $$3 --out $$out >$$out.log 2>&1 || exit 1' run || status=1; \
 	grep -H -E '^(row |[a-z_]+ [a-z_]+: )' build/crossings/*.log; \

@@ -26,8 +26,9 @@ failing case, its severity, the fix now in the design, and the bench or run that
        60 degrees in phase 1, budgeted from a two-pole step. Second stage of at least 40 uA for
        slew, since the output moves (Ci + CL + Cc) times 0.4 V.
      - ``settling`` and ``ota_loop`` rows at every corner; ``ota_loop`` prints both phases'
-       margins and crossovers, and ``pm_deg`` is the worse. Schematic: 96 ns at ss_hot, 61.6
-       degrees at ff_hot, crossover 14.6 MHz in phase 2 at ss_hot.
+       margins and crossovers, and ``pm_deg`` is the worse. Schematic: 90.9 ns at ss_hot, 69.2
+       degrees at ff_hot. The crossover in phase 2 at ss_hot is 11.9 MHz with 85 degrees, below
+       the 14 MHz first budgeted, since the larger Cc buys the margin that R18 asks for.
    * - R2
      - Trim units at the main pair's size are 2.3 um2 a side, so the 7 to 8 step has a sigma of
        0.53 mV (2 LSB) and a 20-seed set misses the trimmed-offset row in about 6 % of draws.
@@ -85,18 +86,18 @@ failing case, its severity, the fix now in the design, and the bench or run that
    * - R9
      - After a -0.4 V step at tt, vout is still 0.24 mV from its final value 100 ns after phase 2 rises: a component of about 65 ns at the edge of the 0.1 % band.
      - high
-     - Not in the design yet. Probing pbias and tailbias in the settling bench traced it to pbias, kicked 2.2 mV through the gate-drain capacitance of M7 and recovering through its diode. A trial bypass of about 3.4 pF on pbias gave 80.8 ns at ss_hot on the schematic and 83.7 ns on a trial drawing (settling, extracted), which needs a better place in the core before it lands.
-     - ``settling``; the probe run (settling, tt, schematic) found pbias 0.84 mV and vout 0.24 mV off at 100 ns. On the extracted core settle_ns is 162 ns at ss_hot, an open item.
+     - The pbias diode carries 10 uA (MB3 two units of MB1, MB4 four 10.95 um fingers), so pbias recovers in about 25 ns. A 3.4 pF bypass was tried first and dropped, because it slowed the recovery as much as it cut the kick.
+     - ``settling`` at every corner. The probe run (settling_probe, tt, schematic) now finds pbias 0.05 mV off at 100 ns, against 0.84 mV before; the plot is in the failure note. settle_ns is 90.9 ns at ss_hot on the schematic. EXTRACTED_R9
    * - R10
      - The untrimmed sigma is above budget and the small nfet load mirror sets the flicker noise (100 nV/rtHz at 10 kHz).
      - medium
-     - Not done yet: a larger, longer load mirror with a low gm_n/gm_p.
-     - DC offset at code 0 over the 20 seeds, tt, schematic: sigma 1.47 mV against 1.2 mV. ``ota_noise`` 100 nV/rtHz at tt (schematic). Both open items.
+     - The load mirror is 14.4/6 um (was 3.6/3). Its share falls as 1/L, to about 0.37 mV against the pair's 1 mV (gm_n/gm_p = 0.74 at tt, sigma of the threshold difference about 0.51 mV). Its width keeps the mirror node low, so the pair has 0.37 V across it when fast and hot.
+     - The trim bench over 20 seeds at tt, schematic: untrimmed sigma 1.02 mV (at most 1.2 wanted), worst trimmed offset 0.34 mV. ``ota_noise`` 52.6 nV/rtHz at tt (schematic), against 100 before. The share is a little above the third of the pair's wanted; a 7 um mirror brings it to 0.32 mV but settled in 121 ns at ss_hot, so it was not taken.
    * - R11
      - 62.4 dB of gain at ff_hot with vout at 0.5 V leaves 2.4 dB before extraction.
      - medium
-     - Not done yet: more output resistance in the second stage, at least 66 dB at every corner.
-     - ``ota_gain`` on the extraction: 61.5 dB at ff_hot and 65.0 dB at ss_hot, both at 0.5 V out, which meets the row of 60 dB but not the 66 dB wanted; an open item.
+     - M6 is 20/1.5 um (was 6/1), and the lower mirror node lets the pair and M6 stay saturated. The lowest gain moved from 0.5 V out at ff_hot to 1.3 V out at the fast, hot, low-supply crossing.
+     - ``ota_gain`` at every corner and the crossings record. Schematic: lowest 76.4 dB at ff_hot and 74.4 dB at ff_hot at 1.62 V (ota_ac). EXTRACTED_R11
    * - R12
      - Wrong latch decisions are kept away only by time-step pacing, and nothing counts them.
      - medium
@@ -130,8 +131,8 @@ failing case, its severity, the fix now in the design, and the bench or run that
    * - R18
      - The phase margin left for extraction and for a larger load mirror is a few degrees.
      - high
-     - Partly: the A and B trim units sit in rows of their own beside the load mirror, and the loop's trunks are kept apart. The schematic check with 30 fF added is not met.
-     - ``ota_pm`` on the extraction: 59.2 deg at ff_hot, which meets 55. With 30 fF added on the schematic: 59.4 deg at ff_hot against the 62 wanted, an open item.
+     - Cc is 0.88 pF and Rz 30 um long. The A and B trim units sit in rows of their own beside the load mirror, and the loop's trunks are kept apart.
+     - ``ota_pm`` on the extraction at every corner. With 30 fF added on the mirror and stage1 nodes (ota_loop_wire, schematic) the lowest margin is 66.2 deg (ss at 1.62 V, low res and cap, 125 C), 68.5 deg at ff_hot; the crossings record has every corner. Power 0.174 mW at tt (ones, schematic). EXTRACTED_R18
    * - R19
      - The model's locked rows cannot see a gain slip or a millivolt offset error.
      - medium

@@ -57,6 +57,9 @@ make test     # script tests, the drawn core, then signoff run on every configur
 `make sim BENCH=settling CORNER=ss_hot` runs one bench at one corner while designing. `make layout`
 draws the core into build/layout/, checks it against the schematic and writes the extracted
 netlist that the benches simulate, and `make layout-png` draws doc/layout.png from it.
+`make crossings` runs each block's shortest bench at the crossings of the supply, process,
+temperature and passive ranges that no sign-off corner holds (outside CI, about 85 CPU-minutes),
+and `make plots` redraws the datasheet's curves. doc/crossings.rst records the figures.
 
 The project needs these tools on the machine: ngspice, Magic and netgen, Python 3 with numpy (pytest for the tests,
 installed by `make setup`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's
@@ -75,4 +78,5 @@ failed stands in `signoff/pending`, the list of open items.
 | tools/ | density, decision, settling, SNDR and trim-search scripts, the extraction merge and the plots (Python) |
 | tests/ | tests of the scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the limits (a locked copy), the configuration and the open items |
+| crossings/ | the configuration of the crossing corners, run by `make crossings` |
 | doc/ | datasheet, design review, design failure notes |
