@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup demo sim plots layout layout-png check signoff test clean
+.PHONY: all setup demo sim plots gds layout layout-png check signoff test clean
 
 all: test
 
@@ -30,18 +30,21 @@ plots: setup
 	$(PYTHON) tools/plot_datasheet.py --trim build/plots/spec/trim_curve/tt/trim_curve.txt \
 		--settling build/plots/spec/settling/tt/settling.txt --vdd 1.8 --out doc
 
-# the drawn core: GDS from the Magic script, then the project's own merged extraction
-layout:
+# the drawn core: GDS from the Magic script
+gds:
 	rm -f build/layout/leotrim_ota.gds
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/magic.log 2>&1
 	@grep '^leotrim_ota:' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	test -s build/layout/leotrim_ota.gds
+
+# then the project's own merged extraction
+layout: gds
 	rm -f build/extracted/leotrim_ota.spice build/layout/leotrim_ota_merged.spice
-	# A layout that fails LVS leaves no merged netlist, so every run that needs it fails.
-	signoff extract signoff/leotrim_ota.toml || echo "layout: no LVS match, no merged netlist"
-	if [ -s build/extracted/leotrim_ota.spice ]; then \
-		$(PYTHON) tools/merge_extracted.py build/extracted/leotrim_ota.spice build/layout/leotrim_ota_merged.spice; fi
+	# A layout that fails DRC or LVS stops here and leaves no merged netlist.
+	signoff extract signoff/leotrim_ota.toml
+	test -s build/extracted/leotrim_ota.spice
+	$(PYTHON) tools/merge_extracted.py build/extracted/leotrim_ota.spice build/layout/leotrim_ota_merged.spice
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/layout/leotrim_ota.gds doc/layout.png

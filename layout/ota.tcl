@@ -1,15 +1,15 @@
 # leotrim_ota, drawn from the kit's device generators (run by make layout)
 
 # device sizes, as in ip/ota.spice and ip/trimdac.spice
-# w is the schematic's width, drawn as nf fingers of w/nf. The load mirror and M6 stay one finger
-# each at the schematic's width, because the kit bins its models by finger width.
+# w is the schematic's width, drawn as nf fingers of w/nf. The load mirror, M6 and the four
+# units of MB4 stay one finger each at the schematic's width, because the kit bins its models
+# by finger width. MB4's 10.95 um and M7's 15.05 um fingers fall in one pfet bin.
 array set size {
     pair      {w 60    l 2    nf 4}
-    mirror    {w 3.6   l 3    nf 1}
-    m6        {w 6     l 1    nf 1}
+    mirror    {w 14.4  l 6    nf 1}
+    m6        {w 20    l 1.5  nf 1}
     m7        {w 60.2  l 2    nf 4}
     mb        {w 2     l 2    nf 1}
-    mb3       {w 2     l 4    nf 1}
     mb4       {w 10.95 l 2    nf 1}
     finger    {w 1.2   l 2    nf 1}
     unit      {w 3.65  l 4.44 nf 1}
@@ -17,8 +17,8 @@ array set size {
     logic_p   {w 1     l 0.15 nf 1}
     switch    {w 1     l 0.15 nf 1}
     divider   {w 0.35  l 25}
-    rz        {w 1.41  l 26}
-    cc        {w 18.56 l 18.56}
+    rz        {w 1.41  l 30}
+    cc        {w 21    l 21}
 }
 
 set ports {vdd vss ibias ref06 ref09 vg out trim4 trim3 trim2 trim1 trim0}
@@ -72,7 +72,7 @@ foreach group {0 1 2 3} {
         [list XMRB$group nfet switch [list gate_b$group on${group}_b ref06]]
 }
 lappend logic_n {XMB0A nfet mb {ibias ibias vss}} {XMB0B nfet mb {ibias ibias vss}} \
-    {XMB1 nfet mb {tailbias ibias vss}} {XMB3 nfet mb3 {pbias ibias vss}}
+    {XMB1 nfet mb {tailbias ibias vss}} {XMB3A nfet mb {pbias ibias vss}} {XMB3B nfet mb {pbias ibias vss}}
 set rows [list $logic_p $logic_n]
 
 # tail, diode and unit tails: equal fingers, dummies at the row ends
@@ -92,18 +92,23 @@ lappend rows {
     {XDT4 pfet finger {vdd vdd vdd}}
 }
 
-# input pair, cross-quad: A (vg, mirror) and B (ref06, stage1) diagonal
+# input pair, cross-quad: A (vg, mirror) and B (ref06, stage1) diagonal, then half of M7
+# and its diode in each row, in the space the short pair leaves
 lappend rows {
     {XDQ1 lvt pair {vdd vdd vdd} 1}
     {XMI1 lvt pair {mirror vg tail}}
     {XMI2 lvt pair {stage1 ref06 tail}}
     {XDQ2 lvt pair {vdd vdd vdd} 1}
+    {XM7A pfet m7 {out pbias vdd}} {XM7B pfet m7 {out pbias vdd}}
+    {XMB4A pfet mb4 {pbias pbias vdd}} {XMB4B pfet mb4 {pbias pbias vdd}}
 }
 lappend rows {
     {XDQ3 lvt pair {vdd vdd vdd} 1}
     {XMI3 lvt pair {stage1 ref06 tail}}
     {XMI4 lvt pair {mirror vg tail}}
     {XDQ4 lvt pair {vdd vdd vdd} 1}
+    {XM7C pfet m7 {out pbias vdd}} {XM7D pfet m7 {out pbias vdd}}
+    {XMB4C pfet mb4 {pbias pbias vdd}} {XMB4D pfet mb4 {pbias pbias vdd}}
 }
 
 # trim units: a group of k units is k repeated units, the A side in one row and the
@@ -119,17 +124,14 @@ foreach side {A B} drain {mirror stage1} gate {gate_a gate_b} {
     lappend rows $row
 }
 
-# load mirror between dummies, M6, Rz and Cc, M7 and its diode, then the trim divider from
-# ref09 to ref06
+# load mirror between dummies, M6, Rz and Cc, then the trim divider from ref09 to ref06
 set row {}
 foreach name {XDML1 XML1 XML2 XDML2} nets {
     {vss vss vss} {mirror mirror vss} {stage1 mirror vss} {vss vss vss}
 } {
     lappend row [list $name nfet mirror $nets 1]
 }
-lappend row {XM6 nfet m6 {out stage1 vss}} {XRZ res rz {stage1 comp}} {XCC mim cc {comp out}} \
-    {XM7A pfet m7 {out pbias vdd}} {XM7B pfet m7 {out pbias vdd}} \
-    {XM7C pfet m7 {out pbias vdd}} {XM7D pfet m7 {out pbias vdd}} {XMB4 pfet mb4 {pbias pbias vdd}}
+lappend row {XM6 nfet m6 {out stage1 vss}} {XRZ res rz {stage1 comp}} {XCC mim cc {comp out}}
 for {set i 15} {$i >= 1} {incr i -1} {
     set upper [expr {$i == 15 ? "ref09" : "tap$i"}]
     set lower [expr {$i == 1 ? "ref06" : "tap[expr {$i - 1}]"}]
