@@ -25,9 +25,9 @@ is from the CI run of `signoff run`.
 
 | row | limit | schematic | extracted core | run |
 |---|---|---|---|---|
-| OTA DC gain under the integrator's load, lowest of vout = 0.5, 0.9, 1.3 V | at least 60 dB | 62.4 dB | 61.5 dB | ota_ac, ff_hot |
-| phase margin in the integrator's feedback, lower of both phases | at least 55 deg | 61.6 deg | 59.2 deg | ota_loop, ff_hot |
-| integrator settling to 0.1 % of a 0.4 V step | at most 150 ns | 96 ns | 162 ns, not met | settling, ss_hot |
+| OTA DC gain under the integrator's load, lowest of vout = 0.5, 0.9, 1.3 V | at least 60 dB | 76.4 dB | 76.2 dB | ota_ac, ff_hot |
+| phase margin in the integrator's feedback, lower of both phases | at least 55 deg | 69.2 deg | 66.5 deg | ota_loop, ff_hot |
+| integrator settling to 0.1 % of a 0.4 V step | at most 150 ns | 90.9 ns | 117.3 ns | settling, ss_hot |
 | input offset after a 27 C trim, -40 to 125 C, 20 seeds | within 0.8 mV | 0.52 mV | 0.59 mV | trim, tt |
 | untrimmed offset, sigma of 20 seeds | reported | 1.45 mV | 0.96 mV | trim, tt |
 | ones density at +0.2 V over 256 cycles | 0.73 to 0.77 | 0.750 at every corner | 0.750 at every corner | ones |
@@ -39,7 +39,16 @@ is from the CI run of `signoff run`.
 | model against transistors, ones density | within 0.01 | not built (model) | | |
 
 The drawn core alone (`signoff run signoff/leotrim_ota.toml`) passes DRC, LVS and the phase-margin
-row at every corner, and is 34,091 um2.
+row at every corner, and is 32,262 um2. Its planted fault, Rz drawn a tenth as long, fails that row
+at every corner (43.4 deg at ff_hot). Phase margin on the extracted core (ota_loop):
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| phase margin | 77.2 deg | 87.4 deg | 78.8 deg | 74.3 deg | 66.5 deg |
+
+The first three rows of the table above are from the resized OTA and its new drawing, run one
+corner at a time (the gain at ff_hot, the settling at ss_hot and tt only). The rows below them
+come from the CI run on the drawing before the resize.
 
 The datasheet (doc/datasheet.rst) has the pins, the timing and the trim procedure. Every row that
 is not met and every part not built yet stands in `signoff/pending`.
