@@ -125,6 +125,9 @@ PERIOD = trim.PERIOD
 VDD = 1.8
 
 
+WARMUP = 6
+
+
 def integrator_wave(offset, ota, ratio, cycles=26):
     """Phase 1 in the first half of each period from the clock start; vout moves in phase 2 by
     ratio*(0.9 - vdac + offset). A glitch on p1 during the supply ramp must not count as a cycle.
@@ -142,7 +145,7 @@ def integrator_wave(offset, ota, ratio, cycles=26):
         summing += [(start + 10e-9, 20e-3), (fall - 45e-9, 5e-3), (fall - 44e-9, ota), (fall, ota),
                     (fall + 2e-9, -30e-3)]
         # warm-up cycles carry a different drift
-        drift = offset if k >= trim.WARMUP_CYCLES else 20e-3
+        drift = offset if k >= WARMUP else 20e-3
         level += ratio * (0.9 - (1.3 if k % 2 == 0 else 0.5) + drift)
         vout.append((start + PERIOD - 20e-9, level))
     corners = [np.array(points) for points in (p1, vout, summing)]
@@ -153,19 +156,19 @@ def integrator_wave(offset, ota, ratio, cycles=26):
 
 @pytest.mark.parametrize("ratio", [0.5, 0.25])
 def test_integrator_offsets(ratio):
-    total, ota, held = trim.integrator_offsets(integrator_wave(1.0e-3, 0.6e-3, ratio), VDD, ratio)
+    total, ota, held = trim.integrator_offsets(integrator_wave(1.0e-3, 0.6e-3, ratio), VDD, ratio, WARMUP)
     assert total == pytest.approx(1.0e-3, abs=1e-9)
     assert ota == pytest.approx(0.6e-3, abs=1e-9)
     assert len(held) == trim.COUNTED_CYCLES
-    total, ota, _ = trim.integrator_offsets(integrator_wave(-0.4e-3, 0.3e-3, ratio), VDD, ratio)
+    total, ota, _ = trim.integrator_offsets(integrator_wave(-0.4e-3, 0.3e-3, ratio), VDD, ratio, WARMUP)
     assert total == pytest.approx(-0.4e-3, abs=1e-9)
     assert ota == pytest.approx(0.3e-3, abs=1e-9)
 
 
 def test_integrator_too_few_cycles():
-    short = integrator_wave(1.0e-3, 0.6e-3, 0.5, cycles=trim.WARMUP_CYCLES + trim.COUNTED_CYCLES - 1)
+    short = integrator_wave(1.0e-3, 0.6e-3, 0.5, cycles=WARMUP + trim.COUNTED_CYCLES - 1)
     with pytest.raises(WaveError):
-        trim.integrator_offsets(short, VDD, 0.5)
+        trim.integrator_offsets(short, VDD, 0.5, WARMUP)
 
 
 # decks
@@ -198,26 +201,70 @@ def test_d_changes_in_phase_1_only(shift):
     d = pwl(next(line for line in deck.splitlines() if line.startswith("Vd ")))
     db = pwl(next(line for line in deck.splitlines() if line.startswith("Vdb ")))
     warmup = trim.warmup_cycles(shift)
-    bits = trim.d_sequence(shift, warmup + trim.COUNTED_CYCLES + 1)
-    assert len(bits) == warmup + trim.COUNTED_CYCLES + 1
-    assert bits[:2] == ([0, 0] if shift >= 2 else [1, 1] if shift < 0 else bits[:2])
+    bits = trim.d_sequence(shift, warmup + trim.COUNTED_CYCLES)
+    assert len(bits) == warmup + trim.COUNTED_CYCLES
+    assert bits[:2] == ([0, 0] if shift >= 4 else [1, 1] if shift <= -2 else bits[:2])
     assert np.interp(trim.CLOCK_START - 10e-9, *d) == 0
     assert np.interp(trim.CLOCK_START - 10e-9, *db) == VDD
     for k, bit in enumerate(bits):
         phase_2 = trim.CLOCK_START + k * PERIOD + np.linspace(PERIOD / 2 - 10e-9, PERIOD + 10e-9, 50)
         assert np.all(np.interp(phase_2, *d) == VDD * bit)
         assert np.all(np.interp(phase_2, *db) == VDD * (1 - bit))
-    counted = bits[warmup - 2:]
+    counted = bits[warmup - 1:]
     assert all(a != b for a, b in zip(counted, counted[1:]))
+
+
+@pytest.mark.parametrize("shift", [-5, -4, -1, 0, 1, 3, 5])
+def test_vin_at_the_far_dac_level_in_the_preamble(shift):
+    deck = trim.integrator_deck("h", "n", "i", "e", VDD, 27, shift, "w.txt")
+    vin = pwl(next(line for line in deck.splitlines() if line.startswith("Vin ")))
+    bits = trim.d_sequence(shift, trim.warmup_cycles(shift) + trim.COUNTED_CYCLES)
+    assert np.interp(trim.CLOCK_START - 10e-9, *vin) == 0.9
+    for k, bit in enumerate(bits):
+        # held from a quarter period into phase 1 until phase 2 ends
+        held = trim.CLOCK_START + k * PERIOD + np.linspace(PERIOD / 4 + 5e-9, PERIOD + 10e-9, 50)
+        if k < trim.preamble_cycles(shift):
+            assert np.all(np.interp(held, *vin) == (0.5 if bit else 1.3))
+        else:
+            assert np.all(np.interp(held, *vin) == 0.9)
+
+
+def test_preamble_takes_two_steps_a_cycle():
+    assert [trim.preamble_cycles(shift) for shift in (-5, -4, -3, -1, 0, 1, 2, 5, 12)] == [3, 2, 2, 1, 0, 0, 1, 2, 6]
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.25])
+@pytest.mark.parametrize("shift", range(-12, 13))
+def test_preamble_moves_the_mean_by_shift_steps(shift, ratio):
+    assert np.mean(ideal_held(0.9, shift, ratio)) == pytest.approx(0.9 + ratio * 0.4 * (shift - 0.5))
+
+
+def test_warmup_holds_the_preamble_and_one_alternating_cycle():
+    assert trim.warmup_cycles(5) == 3
+    assert trim.warmup_cycles(12) == 7
+    assert trim.warmup_cycles(-3) == 3
+    assert trim.warmup_cycles(1) == 2
+    assert trim.warmup_cycles(0) == 2
+
+
+@pytest.mark.parametrize("shift", [-4, 0, 5, 11])
+def test_integrator_run_ends_after_the_last_counted_phase_1(shift):
+    deck = trim.integrator_deck("h", "n", "i", "e", VDD, 27, shift, "w.txt")
+    stop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
+    cycles = trim.warmup_cycles(shift) + trim.COUNTED_CYCLES
+    assert stop == pytest.approx(trim.CLOCK_START + cycles * PERIOD)
+    last_phase_1_end = trim.CLOCK_START + (cycles - 1) * PERIOD + PERIOD / 2
+    assert last_phase_1_end + 100e-9 < stop < last_phase_1_end + PERIOD
 
 
 def ideal_held(start, shift, ratio):
     """vout at the end of each counted phase 1 for an ideal integrator that starts at start."""
     level, held, warmup = start, [], trim.warmup_cycles(shift)
-    for k, bit in enumerate(trim.d_sequence(shift, warmup + trim.COUNTED_CYCLES)):
+    cycles = warmup + trim.COUNTED_CYCLES
+    for k, (bit, vin) in enumerate(zip(trim.d_sequence(shift, cycles), trim.vin_sequence(shift, cycles))):
         if k >= warmup:
             held.append(level)
-        level += ratio * (0.9 - (1.3 if bit else 0.5))
+        level += ratio * (vin - (1.3 if bit else 0.5))
     return np.array(held)
 
 

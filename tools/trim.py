@@ -28,13 +28,15 @@ SAME_SAMPLE = 2e-6
 PERIOD = 1 / 2.048e6
 EDGE = 2e-9
 CLOCK_START = 3e-6
-WARMUP_CYCLES = 8
-COUNTED_CYCLES = 8
+MIN_WARMUP_CYCLES = 2
+COUNTED_CYCLES = 6
 HOLD_WINDOW = 40e-9
 
 VOUT_CENTRE = 0.9
 CENTRE_BAND = (0.6, 1.2)
 VOUT_RANGE = (0.5, 1.3)
+VIN = 0.9
+DAC_LEVELS = (0.5, 1.3)
 DAC_HALF_SPAN = 0.4
 CENTRING_RUNS = 3
 FIRST_SHIFT = 5
@@ -116,23 +118,31 @@ def trim_figures(dc_trim, sweep, switch_temps, switch_terms, trim_temp):
     }
 
 
-def d_sequence(shift, cycles):
-    """D for each cycle: it alternates, after a preamble that moves the mean of vout by shift steps.
+def preamble_cycles(shift):
+    return abs(shift // 2)
 
-    Each step is g * 0.4 V. A preamble of D = 0 raises vout and a preamble of D = 1 lowers it. D is low
+
+def d_sequence(shift, cycles):
+    """D for each cycle: a preamble that moves the mean of vout by shift steps, then D alternating.
+
+    Each step is g * 0.4 V. A preamble cycle moves vout by two steps, up with D = 0 and down with
+    D = 1, and an odd step is taken by starting the alternation with D = 0 in place of 1. D is low
     before the clock starts, so the state that the supply ramp leaves does not depend on shift.
     """
-    if shift >= 0:
-        bits = [0] * shift + [(1 + k) % 2 for k in range(cycles)]
-    else:
-        bits = [1] * (1 - shift) + [k % 2 for k in range(cycles)]
+    first = 1 - shift % 2
+    bits = [int(shift < 0)] * preamble_cycles(shift) + [(first + k) % 2 for k in range(cycles)]
     return bits[:cycles]
 
 
+def vin_sequence(shift, cycles):
+    """vin for each cycle: the far DAC level in the preamble, which doubles its step, then VIN."""
+    far = DAC_LEVELS[1] if shift > 0 else DAC_LEVELS[0]
+    return [far if k < preamble_cycles(shift) else VIN for k in range(cycles)]
+
+
 def warmup_cycles(shift):
-    """Warm-up that holds the preamble and two alternating cycles after it."""
-    preamble = shift if shift >= 0 else 1 - shift
-    return max(WARMUP_CYCLES, preamble + 2)
+    """Warm-up that holds the preamble and one alternating cycle after it, and at least two cycles."""
+    return max(MIN_WARMUP_CYCLES, preamble_cycles(shift) + 1)
 
 
 def next_shift(shift, held, ratio):
@@ -143,7 +153,7 @@ def next_shift(shift, held, ratio):
     return max(-MAX_SHIFT, min(MAX_SHIFT, shift + int(round((VOUT_CENTRE - float(np.mean(held))) / step))))
 
 
-def integrator_offsets(wave, vdd, ratio, warmup=WARMUP_CYCLES, count=COUNTED_CYCLES):
+def integrator_offsets(wave, vdd, ratio, warmup, count=COUNTED_CYCLES):
     """(modulator offset, OTA share, vout samples) in volts from the integrator run with D alternating.
 
     vout is fitted as a + b*k + c*(-1)^k over the counted cycles. Two cycles add 2*g*offset,
@@ -208,10 +218,9 @@ def dc_sweep_deck(header, netlist, environment, vdd, code):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def d_source(name, node, bits, vdd, complement=False):
-    """PWL source for D (or its complement), low before the clock and changing a quarter period into phase 1."""
-    levels = [vdd * (bit != complement) for bit in bits]
-    level = vdd * complement
+def stepped_source(name, node, levels, before):
+    """PWL source at before until the clock starts, then at each cycle's level from a quarter period into its phase 1."""
+    level = before
     points = [(0, level)]
     for k, new in enumerate(levels):
         if new != level:
@@ -221,8 +230,13 @@ def d_source(name, node, bits, vdd, complement=False):
     return f"{name} {node} 0 PWL(" + " ".join(f"{time:.9g} {value:g}" for time, value in points) + ")"
 
 
+def d_source(name, node, bits, vdd, complement=False):
+    """PWL source for D (or its complement), low before the clock."""
+    return stepped_source(name, node, [vdd * (bit != complement) for bit in bits], vdd * complement)
+
+
 def integrator_deck(header, netlist, integrator, environment, vdd, temp, shift, wave):
-    cycles = warmup_cycles(shift) + COUNTED_CYCLES + 1
+    cycles = warmup_cycles(shift) + COUNTED_CYCLES
     bits = d_sequence(shift, cycles)
     return "\n".join([
         f"* trim: switch term of the integrator at {temp:g} C",
@@ -237,8 +251,8 @@ def integrator_deck(header, netlist, integrator, environment, vdd, temp, shift, 
         f"Vclk clks 0 PULSE(0 {{vdd}} {CLOCK_START:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.9g} {PERIOD:.9g})",
         "Rclk clks clk 50",
         "",
-        "* input on the reference level, D alternating",
-        "Vin vins 0 0.9",
+        "* input on the reference level after the preamble, D alternating",
+        stepped_source("Vin", "vins", vin_sequence(shift, cycles), VIN),
         "Rin vins vin 1k",
         d_source("Vd", "ds", bits, vdd),
         "Rd ds d 1k",
