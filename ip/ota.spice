@@ -50,7 +50,7 @@ XM7C out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60.2 l=2 ad=17.458 as=17.458 pd
 XM7D out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60.2 l=2 ad=17.458 as=17.458 pd=120.98 ps=120.98 $ low Vdsat at 1.3 V out
 
 * compensation, Cc bottom plate (c1) on out
-XRZ stage1 comp vss sky130_fd_pr__res_high_po w=1.41 l=30 $ zero near the output pole
+XRZ stage1 comp vss sky130_fd_pr__res_high_po w=1.41 l=34 $ zero below the output pole, for margin and ss_hot settling
 XCC comp out sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.88 pF, margin for the mirror pole
 
 * offset trim

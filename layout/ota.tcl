@@ -17,7 +17,7 @@ array set size {
     logic_p   {w 1     l 0.15 nf 1}
     switch    {w 1     l 0.15 nf 1}
     divider   {w 0.35  l 25}
-    rz        {w 1.41  l 30}
+    rz        {w 1.41  l 34}
     cc        {w 21    l 21}
 }
 
