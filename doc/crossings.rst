@@ -10,11 +10,13 @@ drawn core (`make layout`) and runs every bench below at every crossing, six at 
 `signoff sim`. It keeps one log for each run in build/crossings/, prints the figure lines at the
 end, and fails when any run fails or misses a row.
 
-The runs recorded here are of the circuit with the load mirror at w = 3.6 um, l = 3 um, M6 at
-w = 6 um, l = 1 um, a 55 uA second stage, Cc of 0.7 pF, Rz at l = 26 um, and no bypass on pbias.
-The OTA with its trim DAC, Cc and Rz is the extracted core (the merged netlist of
-`make layout`). The comparator and the clock generator are schematics. ota_ac and ota_loop were
-also run with the OTA as a schematic, since the phase-margin target is set on the schematic.
+The runs recorded here are of the present circuit: load mirror at w = 14.4 um, l = 6 um, M6 at
+w = 20 um, l = 1.5 um, the 10 uA pbias diode, Cc of 0.88 pF and Rz at l = 34 um. The OTA with its
+trim DAC, Cc and Rz is the extracted core (the merged netlist of `make layout`). The comparator
+and the clock generator are schematics. ota_ac and ota_loop were also run with the OTA as a
+schematic, at the crossings and at the four other sign-off corners, and so was ota_loop_wire,
+the loop bench with 30 fF more on each of the mirror and stage1 nodes, since the phase-margin
+target with that wiring is set on the schematic.
 
 Corners
 -------
@@ -70,7 +72,8 @@ Results
 
 Each figure is from one run of the bench named in its row at the corner of its column. The OTA's
 gain is the lowest of vout = 0.5, 0.9 and 1.3 V, and its phase margin the lower of phases 1 and
-2. The power row is a limit at tt only, so it is reported here and not held to 0.3 mW.
+2. The power row is a limit at tt only, so it is reported here and not held to 0.3 mW. Every row
+holds at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -85,50 +88,59 @@ gain is the lowest of vout = 0.5, 0.9 and 1.3 V, and its phase margin the lower 
      - ff_highrc_cold
      - ff_highrc_hot
      - run
-   * - OTA DC gain
+   * - OTA DC gain (dB)
      - at least 60 dB
-     - 75.7
-     - **54.2**
-     - 75.7
-     - 65.0
-     - 75.7
-     - 61.5
+     - 80.7
+     - 74.1
+     - 80.7
+     - 77.0
+     - 81.0
+     - 76.2
      - ota_ac, extracted
-   * - OTA DC gain
+   * - OTA DC gain (dB)
      - at least 60 dB
-     - 75.9
-     - **55.4**
-     - 75.9
-     - 65.5
-     - 76.0
-     - 62.4
+     - 80.8
+     - 74.4
+     - 80.8
+     - 77.1
+     - 81.1
+     - 76.4
      - ota_ac, schematic
    * - phase margin (deg)
      - at least 55 deg
-     - 82.6
-     - 60.4
-     - 67.1
-     - 56.1
-     - 84.5
-     - 73.9
+     - 90.4
+     - 68.5
+     - 75.5
+     - 67.5
+     - 91.0
+     - 83.1
      - ota_loop, extracted
    * - phase margin (deg)
      - at least 55 deg
-     - 89.5
-     - 64.7
-     - 72.7
-     - 60.3
-     - 90.4
-     - 79.5
+     - 94.7
+     - 71.2
+     - 78.6
+     - 70.1
+     - 94.8
+     - 86.2
      - ota_loop, schematic
+   * - phase margin with 30 fF more (deg)
+     - 62 deg wanted
+     - 93.8
+     - 70.4
+     - 77.8
+     - 69.3
+     - 93.7
+     - 85.3
+     - ota_loop_wire, schematic
    * - settling to 0.1 % of 0.4 V (ns)
      - at most 150 ns
-     - 125.7
-     - 70.6
-     - 110.1
-     - 138.0
-     - 113.0
-     - 141.5
+     - 118.8
+     - 97.5
+     - 73.4
+     - 102.1
+     - 82.4
+     - 94.9
      - settling, extracted
    * - ones density at +0.2 V
      - 0.73 to 0.77
@@ -141,12 +153,12 @@ gain is the lowest of vout = 0.5, 0.9 and 1.3 V, and its phase margin the lower 
      - ones, extracted
    * - power while converting (mW)
      - reported (0.3 mW at tt)
-     - 0.160
-     - 0.159
-     - 0.161
      - 0.155
-     - 0.200
-     - 0.203
+     - 0.165
+     - 0.155
+     - 0.161
+     - 0.196
+     - 0.212
      - ones, extracted
    * - wrong latch decisions
      - 0
@@ -195,64 +207,34 @@ gain is the lowest of vout = 0.5, 0.9 and 1.3 V, and its phase margin the lower 
      - comparator, schematic
 
 In the ones runs, "extracted" means the OTA core. The comparator and the clock generator inside
-the modulator are schematics there too.
+the modulator are schematics there too. At the four other sign-off corners the schematic gives
+ota_loop_wire margins of 82.9 (tt), 85.1 (ss_hot), 79.0 (ff_cold) and 71.8 degrees (ff_hot).
 
-Missed row
-----------
+Missed row, and its repair
+--------------------------
 
-The OTA's gain misses its row at ff_hot_low. It is 54.2, 61.1 and 58.5 dB at vout = 0.5, 0.9
-and 1.3 V (ota_ac, ff_hot_low, extracted) and 55.4, 62.1 and 59.4 dB on the schematic. At
-ff_hot, the same transistors at 1.98 V, the lowest is 61.5 dB. Every other row holds at every
-crossing. The modulator still converts there, with a density of 0.750 and no wrong decision.
-
-To find the cause, we ran a copy of the ota_ac deck with an operating point in place of the AC
-analysis, at ff_hot_low and at ff_hot on the schematic, in plain ngspice outside the make
-target. The input pair's bulk is on vdd, so at 1.62 V its threshold is lower and the tail sits
-at 1.00 V instead of 1.06 V. The load mirror holds the mirror node at 0.80 V at both supplies,
-because it runs at a saturation voltage of 0.31 V when fast and hot. The pair is left with 0.18
-to 0.20 V across it against a saturation voltage of 0.12 V, and its output conductance rises
-from 1.8 to 4.0 uS, about ten times that of the load mirror. The first stage's gain falls from
-31 to 15, which is 6.4 of the 7 dB lost against ff_hot. Two second-stage losses come on top of
-that. At vout = 1.3 V, each M7 has 0.32 V across it against a saturation voltage of 0.135 V, and
-its conductance is three times that at 1.98 V. At vout = 0.5 V the short M6 sets the second
-stage's output conductance (6.6 uS against 0.7 uS for the four M7), as it does at ff_hot (case
-R11 of the design review). The repair wants more headroom for the pair, which a load mirror with
-a lower gate voltage would give, so the crossings must be run again once the load mirror is
-resized.
+The first run of this record, on the first drawn core (load mirror 3.6/3 um, M6 6/1 um, Cc of
+0.7 pF, Rz at l = 26 um), missed the gain row at ff_hot_low with 54.2 dB (ota_ac, extracted).
+The input pair was left with 0.18 to 0.20 V across it, because the load mirror's large Vgs when
+fast and hot held the mirror node at 0.80 V while the low supply lowered the tail. The failure
+note on the gain at low supply gives the cause and the repair, a 14.4/6 um load mirror with M6
+at 20/1.5 um, which gives 74.1 dB there now. The case is kept as the project's own row
+``ota_gain_low_supply`` in the sign-off configuration (ota_ac at ff_hot with vdd = 1.62 V).
 
 Design targets
 --------------
 
 The design review asks for at least 66 dB of gain at every corner over the swing (R11) and at
-least 62 degrees of phase margin on the schematic (R18). At the crossings:
-
-.. list-table::
-   :header-rows: 1
-
-   * - target
-     - met at
-     - not met at
-   * - gain at least 66 dB (ota_ac)
-     - ss_cold, ss_lowrc_cold and ff_highrc_cold, with at least 75.7 dB
-     - ff_hot_low (54.2 dB extracted, 55.4 dB schematic), ss_lowrc_hot (65.0 and 65.5 dB),
-       ff_highrc_hot (61.5 and 62.4 dB)
-   * - phase margin at least 62 degrees (ota_loop, schematic)
-     - ss_cold, ff_hot_low, ss_lowrc_cold, ff_highrc_cold and ff_highrc_hot, with at least
-       64.7 degrees
-     - ss_lowrc_hot, 60.3 degrees in phase 1
-
-The lowest margin on the extracted core is also at ss_lowrc_hot, 56.1 degrees in phase 1, which
-holds the row of 55 by 1.1 degrees. There Cc and Rz are at their low corner while the
-transistors are slow and hot. The phase-2 crossover is 17.3 MHz on the schematic, against the
-14.6 MHz at ss_hot in the datasheet's performance table, and with Rz low and 1/gm2 at its
-largest the zero of Rz and Cc moves further out. R18's case adds 30 fF on the mirror and stage1
-nodes to the schematic. The bench has no such capacitors, so the schematic margins above are
-without them.
+least 62 degrees of phase margin on the schematic with 30 fF more on the mirror and stage1 nodes
+(R18). Both hold at every crossing: the lowest gain is 74.1 dB (ff_hot_low, extracted) and the
+lowest margin with the added wiring is 69.3 degrees (ss_lowrc_hot, schematic). The lowest
+extracted margin is 67.5 degrees, also at ss_lowrc_hot, where Cc and Rz are at their low corner
+while the transistors are slow and hot. The review's settling target of 100 ns is set at ss_hot.
+At the crossings the slowest step is 118.8 ns at ss_cold and 102.1 ns at ss_lowrc_hot, within
+the row of 150 ns.
 
 Run time
 --------
 
-One `make crossings` (48 runs, with `make layout`) took 20 min 33 s of wall time and 5,112 s of
-CPU (5,079 s user and 33 s system), six runs at a time on an 8-core machine that other
-simulations shared. The ones and settling runs are the longest, at 6 to 14 minutes of wall time
-each under that load.
+One `make crossings` (66 runs, with `make layout`) used 2,900 s of CPU (2,872 s user and 28 s
+system), six runs at a time on an 8-core machine that a few other simulations shared.

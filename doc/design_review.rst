@@ -26,8 +26,8 @@ failing case, its severity, the fix now in the design, and the bench or run that
        60 degrees in phase 1, budgeted from a two-pole step. Second stage of at least 40 uA for
        slew, since the output moves (Ci + CL + Cc) times 0.4 V.
      - ``settling`` and ``ota_loop`` rows at every corner; ``ota_loop`` prints both phases'
-       margins and crossovers, and ``pm_deg`` is the worse. Schematic: 90.9 ns at ss_hot, 69.2
-       degrees at ff_hot. The crossover in phase 2 at ss_hot is 11.9 MHz with 85 degrees, below
+       margins and crossovers, and ``pm_deg`` is the worse. Extracted: 97.1 ns at ss_hot, 69.5
+       degrees at ff_hot. The crossover in phase 2 at ss_hot is 11.2 MHz with 85 degrees, below
        the 14 MHz first budgeted, since the larger Cc buys the margin that R18 asks for.
    * - R2
      - Trim units at the main pair's size are 2.3 um2 a side, so the 7 to 8 step has a sigma of
@@ -86,8 +86,8 @@ failing case, its severity, the fix now in the design, and the bench or run that
    * - R9
      - After a -0.4 V step at tt, vout is still 0.24 mV from its final value 100 ns after phase 2 rises: a component of about 65 ns at the edge of the 0.1 % band.
      - high
-     - The pbias diode carries 10 uA (MB3 two units of MB1, MB4 four 10.95 um fingers), so pbias recovers in about 25 ns. A 3.4 pF bypass was tried first and dropped, because it slowed the recovery as much as it cut the kick.
-     - ``settling`` at every corner. The probe run (settling_probe, tt, schematic) now finds pbias 0.05 mV off at 100 ns, against 0.84 mV before; the plot is in the failure note. settle_ns is 90.9 ns at ss_hot on the schematic. EXTRACTED_R9
+     - The pbias diode carries 10 uA (MB3 two units of MB1, MB4 four 10.95 um fingers), so pbias recovers in about 25 ns. A 3.4 pF bypass was tried first and dropped, because it slowed the recovery as much as it cut the kick. On the extraction the mirror and stage1 wiring (about 115 fF each) slowed the falling step to 117 ns at ss_hot, and Rz went from 30 to 34 um long, which brought it back under 100 ns.
+     - ``settling`` at every corner. The probe run (settling_probe, tt, schematic) now finds pbias 0.05 mV off at 100 ns, against 0.84 mV before; the plot is in the failure note. settle_ns at ss_hot is 97.0 ns on the schematic and 97.1 ns extracted (settling), 118.8 ns at ss_cold extracted, the slowest corner. The figure is near the 100 ns wanted and moves by several ns with Cc and Rz (103 to 119 ns for Cc of 20 to 22 um and Rz of 28 to 38 um, settling, ss_hot, extracted), because the loop's ringing crosses the band edge.
    * - R10
      - The untrimmed sigma is above budget and the small nfet load mirror sets the flicker noise (100 nV/rtHz at 10 kHz).
      - medium
@@ -97,7 +97,7 @@ failing case, its severity, the fix now in the design, and the bench or run that
      - 62.4 dB of gain at ff_hot with vout at 0.5 V leaves 2.4 dB before extraction.
      - medium
      - M6 is 20/1.5 um (was 6/1), and the lower mirror node lets the pair and M6 stay saturated. The lowest gain moved from 0.5 V out at ff_hot to 1.3 V out at the fast, hot, low-supply crossing.
-     - ``ota_gain`` at every corner and the crossings record. Schematic: lowest 76.4 dB at ff_hot and 74.4 dB at ff_hot at 1.62 V (ota_ac). EXTRACTED_R11
+     - ``ota_gain`` at every corner and the crossings record. Extracted: lowest 76.2 dB at ff_hot and 74.1 dB at ff_hot at 1.62 V (ota_ac), which a row of the project's own now holds (``ota_gain_low_supply``).
    * - R12
      - Wrong latch decisions are kept away only by time-step pacing, and nothing counts them.
      - medium
@@ -116,7 +116,7 @@ failing case, its severity, the fix now in the design, and the bench or run that
    * - R15
      - A layout extracted finger by finger doubles the devices that every clocked run simulates.
      - high
-     - The simulated extraction merges parallel fingers (229 MOSFETs to 64), through signoff's own-extraction key.
+     - The simulated extraction merges parallel fingers (233 MOSFETs to 64), through signoff's own-extraction key.
      - A 272-cycle ones run at tt on the merged extraction took 1.18 times the schematic's CPU time, side by side.
    * - R16
      - A circuit fault in ota.spice is hidden once the OTA is simulated from its layout.
@@ -131,8 +131,8 @@ failing case, its severity, the fix now in the design, and the bench or run that
    * - R18
      - The phase margin left for extraction and for a larger load mirror is a few degrees.
      - high
-     - Cc is 0.88 pF and Rz 30 um long. The A and B trim units sit in rows of their own beside the load mirror, and the loop's trunks are kept apart.
-     - ``ota_pm`` on the extraction at every corner. With 30 fF added on the mirror and stage1 nodes (ota_loop_wire, schematic) the lowest margin is 66.2 deg (ss at 1.62 V, low res and cap, 125 C), 68.5 deg at ff_hot; the crossings record has every corner. Power 0.174 mW at tt (ones, schematic). EXTRACTED_R18
+     - Cc is 0.88 pF and Rz 34 um long. The A and B trim units sit in rows of their own beside the load mirror, and the loop's trunks are kept apart.
+     - ``ota_pm`` on the extraction at every corner. With 30 fF added on the mirror and stage1 nodes (ota_loop_wire, schematic) the lowest margin is 69.3 deg (ss at 1.62 V, low res and cap, 125 C) and 71.8 deg at ff_hot; the crossings record has every corner. Extracted: lowest 69.5 deg at ff_hot (ota_loop). Power 0.174 mW at tt (ones, schematic, Rz 30 um).
    * - R19
      - The model's locked rows cannot see a gain slip or a millivolt offset error.
      - medium

@@ -39,7 +39,7 @@ is from the CI run of `signoff run`.
 | model against transistors, ones density | within 0.01 | not built (model) | | |
 
 The drawn core alone (`signoff run signoff/leotrim_ota.toml`) passes DRC, LVS and the phase-margin
-row at every corner, and is 32,262 um2. Its planted fault, Rz drawn a tenth as long, fails that row
+row at every corner, and is 32,948 um2. Its planted fault, Rz drawn a tenth as long, fails that row
 at every corner (43.4 deg at ff_hot). Phase margin on the extracted core (ota_loop):
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -68,7 +68,7 @@ draws the core into build/layout/, checks it against the schematic and writes th
 netlist that the benches simulate, and `make layout-png` draws doc/layout.png from it.
 `make crossings` runs each block's shortest bench at the crossings of the supply, process,
 temperature and passive ranges that no sign-off corner holds (outside CI, about 85 CPU-minutes),
-and `make plots` redraws the datasheet's curves. doc/crossings.rst records the figures.
+and `make plots` redraws the datasheet's curves. The record "Crossings of the corners" gives the figures.
 
 The project needs these tools on the machine: ngspice, Magic and netgen, Python 3 with numpy (pytest for the tests,
 installed by `make setup`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's
