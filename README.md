@@ -26,31 +26,38 @@ is from the CI run of `signoff run`.
 | row | limit | schematic | extracted core | run |
 |---|---|---|---|---|
 | OTA DC gain under the integrator's load, lowest of vout = 0.5, 0.9, 1.3 V | at least 60 dB | 76.4 dB | 76.2 dB | ota_ac, ff_hot |
-| phase margin in the integrator's feedback, lower of both phases | at least 55 deg | 69.2 deg | 66.5 deg | ota_loop, ff_hot |
-| integrator settling to 0.1 % of a 0.4 V step | at most 150 ns | 90.9 ns | 117.3 ns | settling, ss_hot |
-| input offset after a 27 C trim, -40 to 125 C, 20 seeds | within 0.8 mV | 0.52 mV | 0.59 mV | trim, tt |
-| untrimmed offset, sigma of 20 seeds | reported | 1.45 mV | 0.96 mV | trim, tt |
-| ones density at +0.2 V over 256 cycles | 0.73 to 0.77 | 0.750 at every corner | 0.750 at every corner | ones |
-| wrong comparator decisions (own row) | 0 | 0 at every corner | 0 at every corner | ones, transfer |
-| worst density error at -0.3, 0 and +0.3 V | at most 0.02 | 0 | 0 | transfer, tt |
-| power while converting | at most 0.3 mW | 0.172 mW | 0.176 mW | ones, tt |
-| OTA input noise at 10 kHz, estimated from .noise (stretch) | below 40 nV/rtHz | 100 nV/rtHz, not met | | ota_noise, tt |
+| OTA DC gain at 1.62 V, fast and hot (own row) | at least 60 dB | 74.4 dB | 74.1 dB | ota_ac, ff_hot at 1.62 V |
+| phase margin in the integrator's feedback, lower of both phases | at least 55 deg | 72.5 deg | 69.5 deg | ota_loop, ff_hot |
+| integrator settling to 0.1 % of a 0.4 V step | at most 150 ns | 118.7 ns | 118.8 ns | settling, ss_cold |
+| input offset after a 27 C trim, -40 to 125 C, 20 seeds | within 0.8 mV | 0.34 mV (Rz 30 um) | 0.37 mV | trim, tt |
+| untrimmed offset, sigma of 20 seeds | reported | 1.02 mV (Rz 30 um) | 0.65 mV | trim, tt |
+| ones density at +0.2 V over 256 cycles | 0.73 to 0.77 | 0.750 at tt (Rz 30 um) | 0.750 at every corner | ones |
+| wrong comparator decisions (own row) | 0 | 0 at tt (Rz 30 um) | 0 at every corner | ones, transfer |
+| worst density error at -0.3, 0 and +0.3 V | at most 0.02 | | 0 | transfer, tt |
+| power while converting | at most 0.3 mW | 0.174 mW (Rz 30 um) | 0.178 mW | ones, tt |
+| OTA input noise at 10 kHz, estimated from .noise (stretch) | below 40 nV/rtHz | 52.6 nV/rtHz, not met | 53.1 nV/rtHz, not met | ota_noise, tt |
 | SNDR in 4 kHz at -6 dBFS, 1 kHz | at least 60 dB | not built (model) | | |
 | model against transistors, ones density | within 0.01 | not built (model) | | |
 
+The extracted column is from the CI run on a clean clone. The schematic column is from single
+runs of each bench, and the runs marked "Rz 30 um" were made before Rz was lengthened from 30
+to 34 um, which changes only the loop's dynamics. The two untrimmed sigmas are different draws of the
+same 20 seeds, because the extracted netlist orders its devices differently. signoff's own
+table labels the rows of this configuration "on the schematic", although the OTA in every one
+of these runs is the merged extraction (the cells file of each run says so).
+
 The drawn core alone (`signoff run signoff/leotrim_ota.toml`) passes DRC, LVS and the phase-margin
 row at every corner, and is 32,948 um2. Its planted fault, Rz drawn a tenth as long, fails that row
-at every corner (43.4 deg at ff_hot). Phase margin on the extracted core (ota_loop):
+at every corner (43.4 deg at ff_hot). Phase margin on the extracted core (ota_loop, CI run):
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| phase margin | 77.2 deg | 87.4 deg | 78.8 deg | 74.3 deg | 66.5 deg |
+| phase margin | 80.7 deg | 90.4 deg | 82.3 deg | 77.2 deg | 69.5 deg |
 
-The first three rows of the table above are from the resized OTA and its new drawing, run one
-corner at a time (the gain at ff_hot, the settling at ss_hot and tt only). The rows below them
-come from the CI run on the drawing before the resize.
+The whole CI run used 6,116 s of user and 41 s of system CPU (103 CPU-minutes) in 1,259 s of
+wall time on 8 cores.
 
-The datasheet (doc/datasheet.rst) has the pins, the timing and the trim procedure. Every row that
+The datasheet has the pins, the timing and the trim procedure. Every row that
 is not met and every part not built yet stands in `signoff/pending`.
 
 ## Use
