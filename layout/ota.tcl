@@ -25,7 +25,9 @@ set ports {vdd vss ibias ref06 ref09 vg out trim4 trim3 trim2 trim1 trim0}
 set gds [expr {[info exists env(OTA_GDS)] ? $env(OTA_GDS) : "build/layout/leotrim_ota.gds"}]
 
 # grid and pitches (um)
-set track_pitch 0.8
+# 0.7 um tracks keep 0.36 um between a via2 pad and the next metal3 or metal2 track (0.3 and 0.14
+# needed); the 0.8 um of the first drawing made the cell 0.033 mm2
+set track_pitch 0.7
 set gap 0.6
 set run_gap 2.0
 
@@ -73,7 +75,9 @@ foreach group {0 1 2 3} {
 }
 lappend logic_n {XMB0A nfet mb {ibias ibias vss}} {XMB0B nfet mb {ibias ibias vss}} \
     {XMB1 nfet mb {tailbias ibias vss}} {XMB3A nfet mb {pbias ibias vss}} {XMB3B nfet mb {pbias ibias vss}}
-set rows [list $logic_p $logic_n]
+# nfet logic and bias, then the pfet halves of the inverters, in one row: together they are
+# narrower than the tail rows, and a row of their own cost 0.003 mm2
+set rows [list [concat $logic_n $logic_p]]
 
 # tail, diode and unit tails: equal fingers, dummies at the row ends
 lappend rows {
@@ -305,6 +309,9 @@ set channel_nets {}
 foreach row $rows height $row_height {
     set drops {}
     set mim_drops {}
+
+    # the MIM keeps 1.34 um from unrelated metal3, so its row stands clear of the channel's vias below
+    if {[lsearch -index 1 $row mim] >= 0} { set y [expr {$y + 1.0}] }
 
     # devices to their final height
     foreach device $row {

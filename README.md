@@ -47,7 +47,7 @@ table labels the rows of this configuration "on the schematic", although the OTA
 of these runs is the merged extraction (the cells file of each run says so).
 
 The drawn core alone (`signoff run signoff/leotrim_ota.toml`) passes DRC, LVS and the phase-margin
-row at every corner, and is 32,948 um2. Its planted fault, Rz drawn a tenth as long, fails that row
+row at every corner, and is 27,208 um2 (0.027 mm2). Its planted fault, Rz drawn a tenth as long, fails that row
 at every corner (43.4 deg at ff_hot). Phase margin on the extracted core (ota_loop, CI run):
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
