@@ -12,7 +12,10 @@ end, and fails when any run fails or misses a row.
 
 The runs recorded here are of the present circuit: load mirror at w = 14.4 um, l = 6 um, M6 at
 w = 20 um, l = 1.5 um, the 10 uA pbias diode, Cc of 0.88 pF and Rz at l = 34 um. The OTA with its
-trim DAC, Cc and Rz is the extracted core (the merged netlist of `make layout`). The comparator
+trim DAC, Cc and Rz is the extracted core (the merged netlist of `make layout`), in its drawing
+of 32,948 um2. The drawing was then compacted to 27,208 um2 (the same devices and rows, tighter
+tracks) and these runs were not repeated on it; at the five sign-off corners the compaction moved
+settling by at most 0.4 ns and the phase margin by 0.1 degrees (CI run). The comparator
 and the clock generator are schematics. ota_ac and ota_loop were also run with the OTA as a
 schematic, at the crossings and at the four other sign-off corners, and so was ota_loop_wire,
 the loop bench with 30 fF more on each of the mirror and stage1 nodes, since the phase-margin

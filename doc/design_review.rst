@@ -26,7 +26,7 @@ failing case, its severity, the fix now in the design, and the bench or run that
        60 degrees in phase 1, budgeted from a two-pole step. Second stage of at least 40 uA for
        slew, since the output moves (Ci + CL + Cc) times 0.4 V.
      - ``settling`` and ``ota_loop`` rows at every corner; ``ota_loop`` prints both phases'
-       margins and crossovers, and ``pm_deg`` is the worse. Extracted: 97.1 ns at ss_hot, 69.5
+       margins and crossovers, and ``pm_deg`` is the worse. Extracted: 96.7 ns at ss_hot, 69.4
        degrees at ff_hot. The crossover in phase 2 at ss_hot is 11.2 MHz with 85 degrees, below
        the 14 MHz first budgeted, since the larger Cc buys the margin that R18 asks for.
    * - R2
@@ -87,7 +87,7 @@ failing case, its severity, the fix now in the design, and the bench or run that
      - After a -0.4 V step at tt, vout is still 0.24 mV from its final value 100 ns after phase 2 rises: a component of about 65 ns at the edge of the 0.1 % band.
      - high
      - The pbias diode carries 10 uA (MB3 two units of MB1, MB4 four 10.95 um fingers), so pbias recovers in about 25 ns. A 3.4 pF bypass was tried first and dropped, because it slowed the recovery as much as it cut the kick. On the extraction the mirror and stage1 wiring (about 115 fF each) slowed the falling step to 117 ns at ss_hot, and Rz went from 30 to 34 um long, which brought it back under 100 ns.
-     - ``settling`` at every corner. The probe run (settling_probe, tt, schematic) now finds pbias 0.05 mV off at 100 ns, against 0.84 mV before; the plot is in the failure note. settle_ns at ss_hot is 97.0 ns on the schematic and 97.1 ns extracted (settling), 118.8 ns at ss_cold extracted, the slowest corner. The figure is near the 100 ns wanted and moves by several ns with Cc and Rz (103 to 119 ns for Cc of 20 to 22 um and Rz of 28 to 38 um, settling, ss_hot, extracted), because the loop's ringing crosses the band edge.
+     - ``settling`` at every corner. The probe run (settling_probe, tt, schematic) now finds pbias 0.05 mV off at 100 ns, against 0.84 mV before; the plot is in the failure note. settle_ns at ss_hot is 97.0 ns on the schematic and 96.7 ns extracted (settling, CI run on the compacted drawing), 118.9 ns at ss_cold extracted, the slowest corner. The figure is near the 100 ns wanted and moves by several ns with Cc and Rz (103 to 119 ns for Cc of 20 to 22 um and Rz of 28 to 38 um, settling, ss_hot, extracted), because the loop's ringing crosses the band edge.
    * - R10
      - The untrimmed sigma is above budget and the small nfet load mirror sets the flicker noise (100 nV/rtHz at 10 kHz).
      - medium
@@ -112,7 +112,7 @@ failing case, its severity, the fix now in the design, and the bench or run that
      - A CI run took 148 CPU-minutes and one 272-cycle run 207 s alone; transfer was the critical path.
      - high
      - Breakpoints only around p1's edges, measured per corner in a pre-run; fine steps in the settling bench only while vout settles; trim integrator runs of 9 cycles in place of 17; time-outs that fit a 2-core machine.
-     - A ones run at tt at 0.60 of the old pacing's CPU time side by side (about 124 s scaled, against 120 s, an open item). Settling at 0.135 and one trim seed at 0.66 of their old CPU time, side by side, with their figures within the numerical error of the old runs (settling and trim, tt, schematic). The CI log prints its total, since signoff's logs hold no CPU time per run: 103 CPU-minutes for the whole CI run on a clean clone, within the budget. The ones run stays an open item after three recorded attempts (pacing around p1's edges, kept; a 20 ns step limit, 3.5 % less CPU; three latch breakpoints in place of five, 3 % less CPU and one wrong decision).
+     - A ones run at tt at 0.60 of the old pacing's CPU time side by side (about 124 s scaled, against 120 s, an open item). Settling at 0.135 and one trim seed at 0.66 of their old CPU time, side by side, with their figures within the numerical error of the old runs (settling and trim, tt, schematic). The CI log prints its total, since signoff's logs hold no CPU time per run: 84 CPU-minutes for the whole CI run on a clean clone, within the budget. The ones run stays an open item after three recorded attempts (pacing around p1's edges, kept; a 20 ns step limit, 3.5 % less CPU; three latch breakpoints in place of five, 3 % less CPU and one wrong decision).
    * - R15
      - A layout extracted finger by finger doubles the devices that every clocked run simulates.
      - high
@@ -132,7 +132,7 @@ failing case, its severity, the fix now in the design, and the bench or run that
      - The phase margin left for extraction and for a larger load mirror is a few degrees.
      - high
      - Cc is 0.88 pF and Rz 34 um long. The A and B trim units sit in rows of their own beside the load mirror, and the loop's trunks are kept apart.
-     - ``ota_pm`` on the extraction at every corner. With 30 fF added on the mirror and stage1 nodes (ota_loop_wire, schematic) the lowest margin is 69.3 deg (ss at 1.62 V, low res and cap, 125 C) and 71.8 deg at ff_hot; the crossings record has every corner. Extracted: lowest 69.5 deg at ff_hot (ota_loop). Power 0.174 mW at tt (ones, schematic, Rz 30 um).
+     - ``ota_pm`` on the extraction at every corner. With 30 fF added on the mirror and stage1 nodes (ota_loop_wire, schematic) the lowest margin is 69.3 deg (ss at 1.62 V, low res and cap, 125 C) and 71.8 deg at ff_hot; the crossings record has every corner. Extracted: lowest 69.4 deg at ff_hot (ota_loop). Power 0.174 mW at tt (ones, schematic, Rz 30 um).
    * - R19
      - The model's locked rows cannot see a gain slip or a millivolt offset error.
      - medium

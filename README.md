@@ -27,10 +27,10 @@ is from the CI run of `signoff run`.
 |---|---|---|---|---|
 | OTA DC gain under the integrator's load, lowest of vout = 0.5, 0.9, 1.3 V | at least 60 dB | 76.4 dB | 76.2 dB | ota_ac, ff_hot |
 | OTA DC gain at 1.62 V, fast and hot (own row) | at least 60 dB | 74.4 dB | 74.1 dB | ota_ac, ff_hot at 1.62 V |
-| phase margin in the integrator's feedback, lower of both phases | at least 55 deg | 72.5 deg | 69.5 deg | ota_loop, ff_hot |
-| integrator settling to 0.1 % of a 0.4 V step | at most 150 ns | 118.7 ns | 118.8 ns | settling, ss_cold |
-| input offset after a 27 C trim, -40 to 125 C, 20 seeds | within 0.8 mV | 0.34 mV (Rz 30 um) | 0.37 mV | trim, tt |
-| untrimmed offset, sigma of 20 seeds | reported | 1.02 mV (Rz 30 um) | 0.65 mV | trim, tt |
+| phase margin in the integrator's feedback, lower of both phases | at least 55 deg | 72.5 deg | 69.4 deg | ota_loop, ff_hot |
+| integrator settling to 0.1 % of a 0.4 V step | at most 150 ns | 118.7 ns | 118.9 ns | settling, ss_cold |
+| input offset after a 27 C trim, -40 to 125 C, 20 seeds | within 0.8 mV | 0.34 mV (Rz 30 um) | 0.36 mV | trim, tt |
+| untrimmed offset, sigma of 20 seeds | reported | 1.02 mV (Rz 30 um) | 1.14 mV | trim, tt |
 | ones density at +0.2 V over 256 cycles | 0.73 to 0.77 | 0.750 at tt (Rz 30 um) | 0.750 at every corner | ones |
 | wrong comparator decisions (own row) | 0 | 0 at tt (Rz 30 um) | 0 at every corner | ones, transfer |
 | worst density error at -0.3, 0 and +0.3 V | at most 0.02 | | 0 | transfer, tt |
@@ -42,7 +42,8 @@ is from the CI run of `signoff run`.
 The extracted column is from the CI run on a clean clone. The schematic column is from single
 runs of each bench, and the runs marked "Rz 30 um" were made before Rz was lengthened from 30
 to 34 um, which changes only the loop's dynamics. The two untrimmed sigmas are different draws of the
-same 20 seeds, because the extracted netlist orders its devices differently. signoff's own
+same 20 seeds, because the extracted netlist orders its devices differently, and the compacted
+drawing reordered them again (0.65 mV on the previous drawing). signoff's own
 table labels the rows of this configuration "on the schematic", although the OTA in every one
 of these runs is the merged extraction (the cells file of each run says so).
 
@@ -52,10 +53,10 @@ at every corner (43.4 deg at ff_hot). Phase margin on the extracted core (ota_lo
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| phase margin | 80.7 deg | 90.4 deg | 82.3 deg | 77.2 deg | 69.5 deg |
+| phase margin | 80.6 deg | 90.2 deg | 82.2 deg | 77.1 deg | 69.4 deg |
 
-The whole CI run used 6,116 s of user and 41 s of system CPU (103 CPU-minutes) in 1,259 s of
-wall time on 8 cores.
+The whole CI run used 4,978 s of user and 37 s of system CPU (84 CPU-minutes) in 1,070 s of
+wall time on 8 cores. Settling at ss_hot, the plan's corner for it, is 96.7 ns (settling, CI run).
 
 The datasheet has the pins, the timing and the trim procedure. Every row that
 is not met and every part not built yet stands in `signoff/pending`.
