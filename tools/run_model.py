@@ -41,6 +41,17 @@ def compile_model(folder):
     return image
 
 
+def read_params_file(path):
+    """The names and values of a parameter file, for changing a few before a run (the model checks it)."""
+    params = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split("#")[0].split()
+        if fields:
+            name, value = fields
+            params[name] = int(value) if name == "seed" else float(value)
+    return params
+
+
 def write_params(params, path):
     with open(path, "w") as handle:
         for name, value in params.items():
