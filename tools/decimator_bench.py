@@ -16,14 +16,15 @@ BENCH = ROOT / "benches" / "decimator" / "sinc2_dec_tb.sv"
 RESET_BENCH = ROOT / "benches" / "decimator" / "sinc2_dec_reset_tb.sv"
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.txt"
 
-# DC levels about 0.9 V, then a -6 dBFS tone at 1 kHz over five of its periods
+# DC levels about 0.9 V, then a -6 dBFS tone at 1 kHz over five of its periods. The bench
+# counts a missing or extra word as a failure.
 RUNS = [
-    ("dc_m03", ["+level=-0.3", "+words=24"], 24),
-    ("dc_m01", ["+level=-0.1", "+words=24"], 24),
-    ("dc_0", ["+level=0", "+words=24"], 24),
-    ("dc_p02", ["+level=0.2", "+words=24"], 24),
-    ("dc_p03", ["+level=0.3", "+words=24"], 24),
-    ("tone", ["+amplitude=0.2", "+frequency=1000", "+words=40"], 40),
+    ("dc_m03", ["+level=-0.3", "+words=24"]),
+    ("dc_m01", ["+level=-0.1", "+words=24"]),
+    ("dc_0", ["+level=0", "+words=24"]),
+    ("dc_p02", ["+level=0.2", "+words=24"]),
+    ("dc_p03", ["+level=0.3", "+words=24"]),
+    ("tone", ["+amplitude=0.2", "+frequency=1000", "+words=40"]),
 ]
 
 
@@ -68,11 +69,9 @@ def decimator_bench(out, params):
     binary = compile_bench(out, "sinc2_dec_tb", [BENCH, RTL, MODEL])
     failures = 0
     words = 0
-    for name, plusargs, expected in RUNS:
+    for name, plusargs in RUNS:
         text = run(["vvp", "-n", str(binary), f"+params={params}", *plusargs], out / f"{name}.log")
         found = counts(text, ["failures", "words"])
-        if found["words"] != expected:
-            print(f"decimator_bench: {name} gave {found['words']} words, not {expected}", file=sys.stderr)
         failures += found["failures"]
         words += found["words"]
     return failures, words
