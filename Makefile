@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup demo sim plots gds layout layout-png check signoff crossings test clean
+.PHONY: all setup demo sim plots model-plots gds layout layout-png check signoff crossings test clean
 
 all: test
 
@@ -29,6 +29,13 @@ plots: setup
 	signoff sim $(CONFIG) trim_curve settling --corner tt --schematic --out build/plots
 	$(PYTHON) tools/plot_datasheet.py --trim build/plots/spec/trim_curve/tt/trim_curve.txt \
 		--settling build/plots/spec/settling/tt/settling.txt --vdd 1.8 --out doc
+
+# the model's spectrum and dead band, from a parameter file (Icarus, outside CI)
+MODEL_PARAMS ?= tests/cases/model_params_tt.txt
+
+model-plots: setup
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/model_plots.py --params $(MODEL_PARAMS) --out doc --work build/model_plots
 
 # the drawn core: GDS from the Magic script
 gds:
