@@ -18,7 +18,7 @@ module leotrim_model (input wire clk, input real vin, output reg dout, output re
   bit seen [COUNT];
 
   integer dseq_file, state_file, dout_file;
-  bit d, decided, in_phase2;
+  bit ready, d, decided, in_phase2;
   real sampled, noise, fall_time;
 
   // parameter file
@@ -165,11 +165,14 @@ module leotrim_model (input wire clk, input real vin, output reg dout, output re
     d = 0;
     decided = 0;
     in_phase2 = 0;
+    ready = 1;
   end
 
   // end of phase 2, then the decision
   always @(posedge clk) begin
     real step;
+    if (!ready)
+      $fatal(1, "leotrim_model: clk rose before the parameters were read, at time zero");
     if (in_phase2) begin
       step = g * (sampled - (d ? vdac_high : vdac_low) + vos + noise) - leak * (state - vmid);
       state = state + step - unsettled(step, ($realtime - fall_time) * 1e-9);
