@@ -1,0 +1,488 @@
+#!/usr/bin/env python3
+"""Model bench at one corner: block parameters of the real-number model, and the model against the transistors."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from decisions import decision_figures, decisions
+from density import sample_bits
+from run_model import ModelError, run, sndr, write_params
+from trim import (CLOCK_START, EDGE, FIRST_SHIFT, PERIOD, SimulationError, alter_lines, capacitor_ratio,
+                  check_temperature, d_source, dc_head, includes, load, run_ngspice, stepped_source, switch_term)
+from waveform import WaveError, crossings, fail, mean_between, print_figures, value_at
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES, IP = ROOT / "benches", ROOT / "ip"
+
+BOLTZMANN = 1.380649e-23
+SAMPLING_CAP = 1e-12
+RATE = 1 / PERIOD
+BAND = 4e3
+# The SNDR record starts one bin above DC, 2^16 cycles being the shortest coherent record.
+NOISE_FROM = RATE / 2 ** 16
+
+VTH = 0.9
+DAC_LOW, DAC_HIGH = 0.5, 1.3
+SEED = 1
+
+# transistor run, as the ones bench
+VIN = 1.1
+WARMUP = 16
+COUNTED = 256
+LEAD = 1e-9
+# At tt, reltol 3e-3 took a fifth fewer Newton iterations than the default 1e-3, with the same D,
+# no wrong decision and every phase-2 end within 1.3 mV of the default run. 5e-3 moved the
+# ends by 5 mV, and 1e-2 gave 42 wrong decisions.
+TRANSISTOR_OPTIONS = "reltol=3e-3"
+
+# step run: three up steps from the supply ramp's level, then one down
+STEP_VIN = (1.3, 1.3, 1.3, 0.5)
+STEP_D = (0, 0, 0, 1)
+STEP_CYCLES = (2, 3)
+STEP_RANGE = (0.5, 1.35)
+FINE_PERIODS = 60
+TAIL = (0.1, 0.0005)
+SLEW_WINDOW = 5e-9
+EDGE_GUARD = 2e-9
+FINAL_WINDOW = 20e-9
+MIN_TAIL_POINTS = 5
+
+# comparator ramp, one level a cycle while clk is low
+# A 40 ns clock, in place of the modulator's, keeps the 0.1 ns step limit cheap. The latch
+# resets within a few ns, and the level moves 10 ns before the edge that decides on it.
+RAMP_FROM, RAMP_STEP, RAMP_LEVELS = -1.5e-3, 0.1e-3, 31
+COMPARATOR_PERIOD, COMPARATOR_FIRST, RAMP_LEAD = 40e-9, 20e-9, 10e-9
+
+CYCLES = WARMUP + COUNTED
+
+PARAMETERS = ("g", "gain_db", "vos", "tau", "slew", "vth", "vos_cmp", "vn", "vdac_low", "vdac_high", "vmid",
+              "state0", "seed")
+
+
+class ParseError(Exception):
+    pass
+
+
+# Figures
+
+def printed_value(log, name):
+    """The last number that ngspice printed as 'name = number'."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+    if not found:
+        raise ParseError(f"no line '{name} = number' in the log")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise ParseError(f"{name} = {found[-1]} is not a number") from None
+    if not np.isfinite(value):
+        raise ParseError(f"{name} is not finite")
+    return value
+
+
+def phase_windows(time, phase, vdd, after):
+    """(start, stop) of every phase-2 window that opens after the given time, stop 2 ns before it leaves 0.9 vdd."""
+    rises = crossings(time, phase, vdd / 2, 1)
+    leaves = crossings(time, phase, 0.9 * vdd, -1) - EDGE_GUARD
+    windows = []
+    for rise in rises[rises > after]:
+        stop = leaves[leaves > rise]
+        if len(stop):
+            windows.append((rise, stop[0]))
+    return windows
+
+
+def fit_step(time, values, start, stop):
+    """(tau, slew, step, first level, final level) of the response in [start, stop].
+
+    tau comes from a straight line through log|v - final| on the tail, from 10 % of the step or
+    half the overshoot down to 0.05 %, and slew is the largest mean slope over 5 ns before the tail.
+    """
+    final = mean_between(time, values, stop - FINAL_WINDOW, stop)
+    first = value_at(time, values, start)
+    step = final - first
+    if abs(step) < 0.1:
+        raise WaveError(f"the window at {start:.9g} s moves the output by {step * 1e3:.1f} mV only")
+    inside = (time >= start) & (time <= stop)
+    t, error = time[inside], (values[inside] - final) / step
+
+    # The tail ends where the error stays below 0.05 % of the step. The loop overshoots by up to
+    # 3 % at tt, so the tail starts after the last crossing of the final level before that, where
+    # the error has fallen to half its peak or to 10 % of the step, whichever comes later.
+    large = np.nonzero(np.abs(error) >= TAIL[1])[0]
+    if not len(large) or large[-1] + 1 >= len(t):
+        raise WaveError(f"the window at {start:.9g} s does not settle within {TAIL[1]:.2%} of its final level")
+    end = large[-1] + 1
+    crossed = np.nonzero(np.sign(error[1:end]) != np.sign(error[:end - 1]))[0]
+    after = crossed[-1] + 1 if len(crossed) else 0
+    peak = after + int(np.argmax(np.abs(error[after:end])))
+    level = min(TAIL[0], abs(error[peak]) / 2)
+    begin = peak + int(np.argmax(np.abs(error[peak:end]) <= level))
+    if abs(error[begin]) > level:
+        raise WaveError(f"the window at {start:.9g} s never comes within {TAIL[0]:.0%} of its final level")
+    tail_time, tail = t[begin:end], error[begin:end]
+    if len(tail) < MIN_TAIL_POINTS:
+        raise WaveError(f"the window at {start:.9g} s holds {len(tail)} points on its tail")
+    slope = np.polyfit(tail_time, np.log(np.abs(tail)), 1)[0]
+    if slope >= 0:
+        raise WaveError(f"the tail of the window at {start:.9g} s does not decay")
+    tau = -1 / slope
+
+    # slew, from the start of the window to the tail
+    grid = np.arange(start, t[begin] - SLEW_WINDOW, 0.25e-9)
+    if not len(grid):
+        raise WaveError(f"the window at {start:.9g} s reaches its tail within {SLEW_WINDOW * 1e9:g} ns")
+    moved = value_at(time, values, grid + SLEW_WINDOW) - value_at(time, values, grid)
+    slew = float(np.max(moved * np.sign(step))) / SLEW_WINDOW
+    return tau, slew, step, first, final
+
+
+def step_figures(wave, vdd, cycles=STEP_CYCLES):
+    """tau and slew of the slowest of the given phase-2 windows, which must lie within STEP_RANGE."""
+    windows = phase_windows(wave["time"], wave["v(p2)"], vdd, CLOCK_START)
+    if len(windows) <= max(cycles):
+        raise WaveError(f"{len(windows)} phase-2 windows, {max(cycles) + 1} needed")
+    fits = []
+    for cycle in cycles:
+        tau, slew, step, first, final = fit_step(wave["time"], wave["v(vout)"], *windows[cycle])
+        if min(first, final) < STEP_RANGE[0] or max(first, final) > STEP_RANGE[1]:
+            raise WaveError(f"the step of cycle {cycle} runs from {first:.3f} to {final:.3f} V, outside "
+                            f"{STEP_RANGE[0]} to {STEP_RANGE[1]} V")
+        fits.append((tau, slew))
+    return max(tau for tau, _ in fits), min(slew for _, slew in fits)
+
+
+def ramp_offset(levels, decided):
+    """Comparator offset from a rising staircase: the midpoint of the last level decided low and the next one."""
+    decided = np.asarray(decided, dtype=bool)
+    if len(levels) != len(decided) or len(levels) < 2:
+        raise WaveError(f"{len(decided)} decisions for {len(levels)} levels")
+    flips = np.nonzero(decided[1:] != decided[:-1])[0]
+    if decided[0] or not decided[-1] or len(flips) != 1:
+        raise WaveError("the decisions do not go once from low to high along the ramp: "
+                        + "".join("1" if bit else "0" for bit in decided))
+    return (levels[flips[0]] + levels[flips[0] + 1]) / 2
+
+
+def band_noise(frequency, density, low, high):
+    """rms over [low, high] of a noise density in V/rtHz, log-interpolated between the points."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    rising = len(frequency) >= 2 and np.all(np.diff(frequency) > 0)
+    if not rising or not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise WaveError("the noise spectrum is not a rising sweep of positive densities")
+    if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
+        raise WaveError(f"the noise sweep covers {frequency[0]:g} to {frequency[-1]:g} Hz, not {low:g} to {high:g} Hz")
+    grid = np.geomspace(low, high, 400)
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density ** 2)))
+    return float(np.sqrt(np.trapezoid(power, grid)))
+
+
+def cycle_noise(temp, ota_band_rms, rate=RATE, band=BAND, cap=SAMPLING_CAP):
+    """rms noise a cycle, input-referred: 2kT/Cs, and a white share with the OTA's in-band power."""
+    sampled = 2 * BOLTZMANN * (temp + 273.15) / cap
+    ota = ota_band_rms ** 2 * (rate / 2) / band
+    return float(np.sqrt(sampled + ota))
+
+
+def phase2_ends(wave, vdd, count):
+    """v(vout) just before each clk rise, the first being the state before the clock starts."""
+    rises = crossings(wave["time"], wave["v(clk)"], vdd / 2, 1)
+    if len(rises) < count:
+        raise WaveError(f"{len(rises)} clk rising edges, {count} needed")
+    rises = rises[:count]
+    if rises[0] - LEAD < wave["time"][0]:
+        raise WaveError("the first clk rise comes before the record")
+    return value_at(wave["time"], wave["v(xmod.vout)"], rises - LEAD)
+
+
+# We compare the state accumulated over the whole replay, started once from the transistor
+# state, and not a model restarted from it each cycle. A model offset error of x adds g*x a
+# cycle, so 0.5 mV wrong is 64 mV after 256 cycles, while the true model drifts a few mV. A
+# restarted model would show 0.25 mV a cycle, below the cycle-to-cycle spread of the true model's
+# difference (0.41 mV at tt, from the sampled noise and the circuit's own departures from it).
+def state_error(model, transistor):
+    """Largest |model - transistor| in volts, cycle by cycle over the whole record."""
+    model, transistor = np.asarray(model, float), np.asarray(transistor, float)
+    if len(model) != len(transistor) or not len(model):
+        raise WaveError(f"{len(model)} model states against {len(transistor)} transistor states")
+    return float(np.max(np.abs(model - transistor)))
+
+
+# Decks
+
+def bench_deck(name, header, netlist, replacements=()):
+    """A bench's own deck text on this run's models and cells, its relative includes made absolute."""
+    text = (BENCHES / name).read_text()
+    title, body = text.split("\n", 1)
+    body = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f'.include "{(BENCHES / match[1]).resolve()}"', body)
+    for old, new in replacements:
+        if old not in body:
+            raise SimulationError(f"benches/{name} no longer holds '{old}'")
+        body = body.replace(old, new)
+    return "\n".join([title, includes(header, netlist), body])
+
+
+def dc_offset_deck(header, netlist, environment, vdd):
+    lines = dc_head("OTA DC offset at code 0", header, netlist, environment)
+    lines += alter_lines(0, vdd) + ["op", "let offset = v(vg) - v(ref06)", "wrdata dc_offset.txt offset"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def step_deck(header, netlist, integrator, environment, vdd):
+    cycles = len(STEP_VIN)
+    fine = [f"Vfine{n} fine{n} 0 PULSE(0 1 {CLOCK_START + cycle * PERIOD + PERIOD / 2:.9g} 1n 1n 1n 4n {FINE_PERIODS})\n"
+            f"Rfine{n} fine{n} 0 1k" for n, cycle in enumerate(STEP_CYCLES)]
+    return "\n".join([
+        "* model bench: integrator steps of 0.4 V",
+        includes(header, netlist, integrator, environment),
+        "",
+        "Vsup vsup 0 PWL(0 0 2u {vdd})",
+        f"Vclk clks 0 PULSE(0 {{vdd}} {CLOCK_START:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.9g} {PERIOD:.9g})",
+        "Rclk clks clk 50",
+        stepped_source("Vin", "vins", STEP_VIN, STEP_VIN[0]),
+        "Rin vins vin 1k",
+        d_source("Vd", "ds", STEP_D, vdd),
+        "Rd ds d 1k",
+        d_source("Vdb", "dbs", STEP_D, vdd, complement=True),
+        "Rdb dbs db 1k",
+        "",
+        "xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db leotrim_clkgen",
+        "xint vdd 0 ibias vin ref05 ref06 ref09 ref13 p1 p1b p1d p1db p2 p2b p2d p2db d db vout "
+        "trim4 trim3 trim2 trim1 trim0 leotrim_integrator",
+        "Cload vout 0 20f",
+        "",
+        "* a breakpoint every nanosecond through both measured phases",
+        *fine,
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save p2 vout",
+        f"tran 5n {CLOCK_START + (cycles + 0.25) * PERIOD:.9g}",
+        "wrdata step.txt v(p2) v(vout)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def ramp_levels():
+    return [RAMP_FROM + n * RAMP_STEP for n in range(RAMP_LEVELS)]
+
+
+def comparator_deck(header, netlist, environment):
+    points = [f"0 {VTH + ramp_levels()[0]:.6f}"]
+    for n, level in enumerate(ramp_levels()[1:], 1):
+        at = COMPARATOR_FIRST + n * COMPARATOR_PERIOD - RAMP_LEAD
+        points += [f"{at:.9g} {VTH + ramp_levels()[n - 1]:.6f}", f"{at + 1e-9:.9g} {VTH + level:.6f}"]
+    stop = COMPARATOR_FIRST + RAMP_LEVELS * COMPARATOR_PERIOD
+    return "\n".join([
+        "* model bench: comparator offset from a rising staircase about ref09",
+        includes(header, netlist, environment),
+        "",
+        "Vsup vsup 0 {vdd}",
+        f"Vclk clks 0 PULSE(0 {{vdd}} {COMPARATOR_FIRST:g} 2n 2n {COMPARATOR_PERIOD / 2 - 2e-9:g} {COMPARATOR_PERIOD:g})",
+        "Rclk clks clk 50",
+        "Vinp inps 0 PWL(" + " ".join(points) + ")",
+        "Rinp inps inp 50",
+        "Xdut vdd 0 inp ref09 clk q qb leotrim_comparator",
+        "Cq q 0 20f",
+        "Cqb qb 0 20f",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save clk q",
+        f"tran 0.05n {stop:.9g} 0 0.1n",
+        "wrdata ramp.txt v(clk) v(q)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def ramp_decisions(wave, vdd):
+    """q of each level, sampled 2 ns before the next rising edge of clk."""
+    rises = crossings(wave["time"], wave["v(clk)"], vdd / 2, 1)
+    if len(rises) < RAMP_LEVELS:
+        raise WaveError(f"{len(rises)} clk rising edges, {RAMP_LEVELS} needed")
+    at = rises[:RAMP_LEVELS] + COMPARATOR_PERIOD - 2e-9
+    if at[-1] > wave["time"][-1]:
+        raise WaveError("the record ends before the last decision is read")
+    return value_at(wave["time"], wave["v(q)"], at) > vdd / 2
+
+
+def noise_deck(header, netlist):
+    sweep = f"noise v(out) vr06 dec 20 {NOISE_FROM:.6g} {2 * BAND:g}"
+    return bench_deck("ota_noise.sp", header, netlist, [
+        ("noise v(out) vr06 lin 1 10k 10k", sweep),
+        ("let vn_nv = inoise_spectrum*1e9\nprint vn_nv", "set wr_singlescale\nset wr_vecnames\n"
+                                                          "wrdata noise.txt inoise_spectrum"),
+    ])
+
+
+def transistor_deck(header, netlist, options):
+    cycles = WARMUP + COUNTED
+    return "\n".join([
+        f"* model bench: the modulator on transistors at +0.2 V, {cycles} cycles",
+        includes(header, netlist, BENCHES / "env.inc", IP / "leotrim.spice", BENCHES / "pace.inc"),
+        *([f".option {options}"] if options else []),
+        "",
+        f".param tper={PERIOD:.12g} tclk0={CLOCK_START:g} vinput={VIN:g}",
+        "Vsup vsup 0 PWL(0 0 2u {vdd})",
+        "Vin vins 0 {vinput}",
+        "Rin vins vin 1k",
+        "Vclk clks 0 PULSE(0 {vdd} {tclk0} 2n 2n {tper/2-2n} {tper})",
+        "Rclk clks clk 50",
+        "xmod vdd 0 vin ref05 ref06 ref09 ref13 ibias clk trim4 trim3 trim2 trim1 trim0 dout leotrim",
+        "Cdout dout 0 20f",
+        ".save v(clk) v(dout) v(vsup) v(xmod.p1) v(xmod.vout) v(ref09)",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "* pacing window at this corner, from the third cycle of a short run",
+        "tran 5n 4.5u",
+        "let half = 0.5 * vecmax(v(vsup))",
+        "meas tran p1_rise trig v(clk) val=$&half rise=3 targ v(xmod.p1) val=$&half rise=3",
+        "meas tran p1_fall trig v(clk) val=$&half fall=3 targ v(xmod.p1) val=$&half fall=3",
+        "alterparam tdecide = $&p1_rise",
+        "alterparam treset = $&p1_fall",
+        "reset",
+        f"tran 5n {CLOCK_START + (cycles + 0.25) * PERIOD:.12g}",
+        "wrdata tran.txt v(clk) v(dout) v(xmod.p1) v(xmod.vout) v(ref09)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# Runs
+
+class Timer:
+    """CPU time of the child processes, by stage, for the log."""
+
+    def __init__(self):
+        self.last = self.now()
+
+    @staticmethod
+    def now():
+        times = os.times()
+        return times.children_user + times.children_system
+
+    def mark(self, stage):
+        now = self.now()
+        print(f"{stage}: {now - self.last:.1f} s CPU", file=sys.stderr)
+        self.last = now
+
+
+def block_parameters(folder, files, vdd, temp, timer):
+    header, netlist, integrator, environment = files
+    params = {"g": capacitor_ratio((IP / "network.spice").read_text())}
+
+    output = run_ngspice(folder, "ota_ac", bench_deck("ota_ac.sp", header, netlist))
+    check_temperature(output, "ota_ac", temp)
+    params["gain_db"] = printed_value(output, "gain_db")
+    timer.mark("ota_ac")
+
+    output = run_ngspice(folder, "dc_offset", dc_offset_deck(header, netlist, environment, vdd))
+    check_temperature(output, "dc_offset", temp)
+    ota = float(load(folder / "dc_offset.txt", ["offset"], scale=None)["offset"][0])
+    timer.mark("dc_offset")
+    # trim names its runs by a whole temperature
+    switch, _ = switch_term(folder, files, vdd, params["g"], int(round(temp)), FIRST_SHIFT)
+    params["vos"] = ota + switch
+    timer.mark("switch term")
+
+    output = run_ngspice(folder, "step", step_deck(header, netlist, integrator, environment, vdd))
+    check_temperature(output, "step", temp)
+    params["tau"], params["slew"] = step_figures(load(folder / "step.txt", ["v(p2)", "v(vout)"]), vdd)
+    timer.mark("step")
+
+    output = run_ngspice(folder, "ramp", comparator_deck(header, netlist, environment))
+    check_temperature(output, "ramp", temp)
+    params["vos_cmp"] = ramp_offset(ramp_levels(), ramp_decisions(load(folder / "ramp.txt", ["v(clk)", "v(q)"]), vdd))
+    timer.mark("ramp")
+
+    # An estimate from .noise: the OTA's input noise over the band, spread as white noise a cycle.
+    output = run_ngspice(folder, "noise", noise_deck(header, netlist))
+    spectrum = load(folder / "noise.txt", ["inoise_spectrum"], scale="frequency")
+    ota_rms = band_noise(spectrum["frequency"], spectrum["inoise_spectrum"], NOISE_FROM, BAND)
+    params["vn"] = cycle_noise(temp, ota_rms)
+    timer.mark("noise")
+
+    params.update(vth=VTH, vdac_low=DAC_LOW, vdac_high=DAC_HIGH, seed=SEED)
+    return params
+
+
+def transistor_run(folder, header, netlist, vdd, temp, options):
+    output = run_ngspice(folder, "tran", transistor_deck(header, netlist, options))
+    check_temperature(output, "tran", temp)
+    wave = load(folder / "tran.txt", ["v(clk)", "v(dout)", "v(xmod.p1)", "v(xmod.vout)", "v(ref09)"])
+    bits, _ = sample_bits(wave, vdd, WARMUP, COUNTED)
+    overdrive, made = decisions(wave, vdd, "v(xmod.p1)", "v(xmod.vout)", "v(ref09)")
+    if len(made) < CYCLES:
+        raise WaveError(f"tran.txt: {len(made)} decisions, {CYCLES} needed")
+    ends = phase2_ends(wave, vdd, CYCLES + 1)
+    return {"density_tran": float(np.mean(bits)), **decision_figures(overdrive, made)}, made[:CYCLES], ends
+
+
+def main():
+    script = os.path.basename(sys.argv[0])
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        fail(script, f"environment: {error}")
+    files = (header, netlist, IP / "integrator.spice", BENCHES / "env.inc")
+    timer = Timer()
+
+    try:
+        params = block_parameters(folder, files, vdd, temp, timer)
+        tran, bits, ends = transistor_run(folder, header, netlist, vdd, temp, TRANSISTOR_OPTIONS)
+        timer.mark("transistor run")
+
+        # The model starts where the warm-up left the transistors, because the first cycles after
+        # the supply ramp clip the OTA near ground, which the model does not hold.
+        params["state0"] = ends[WARMUP]
+        params["vmid"] = float(np.mean(ends[WARMUP + 1:]))
+        params = {name: params[name] for name in PARAMETERS}
+        path = folder / "model_params.txt"
+        write_params(params, path)
+
+        # free-running model over the counted cycles, then the replay of the transistor run's decisions
+        model = folder / "model"
+        dout, _ = run(path, model, COUNTED, vin=VIN)
+        density_model = float(np.mean(dout))
+        _, states = run(path, model, COUNTED, vin=VIN, dseq=bits[WARMUP:].astype(int))
+        state_mv = state_error(states, ends[WARMUP + 1:]) * 1e3
+        sndr_value = sndr(path, model)
+        timer.mark("model runs")
+    except (OSError, ValueError, WaveError, ParseError, SimulationError, ModelError) as error:
+        fail(script, str(error))
+
+    print_figures({
+        "sndr_db": sndr_value,
+        "density_model": density_model,
+        "density_tran": tran["density_tran"],
+        "density_error": abs(density_model - tran["density_tran"]),
+        "state_error_mv": state_mv,
+        "decision_errors": tran["decision_errors"],
+        "decision_worst_mv": tran["decision_worst_mv"],
+        "g": params["g"],
+        "gain_db": params["gain_db"],
+        "vos_mv": params["vos"] * 1e3,
+        "tau_ns": params["tau"] * 1e9,
+        "slew_v_us": params["slew"] * 1e-6,
+        "vos_cmp_mv": params["vos_cmp"] * 1e3,
+        "vn_uv": params["vn"] * 1e6,
+    })
+
+
+if __name__ == "__main__":
+    main()
