@@ -84,6 +84,16 @@ def test_fit_step_after_overshoot():
     assert tau == pytest.approx(15e-9, rel=0.03)
 
 
+def test_fit_step_before_a_small_overshoot():
+    # a slow term of 1 % that crosses the final level at 104 ns and peaks near 0.1 % after it
+    tau, size, start = 15e-9, 0.4, 1e-6
+    time = np.arange(0, start + 280e-9, 0.25e-9)
+    since = np.clip(time - start, 0, None)
+    values = 0.9 + size - size * (1.01 * np.exp(-since / tau) - 0.01 * np.exp(-since / (3 * tau)))
+    fitted, *_ = bench.fit_step(time, values, start, start + 230e-9)
+    assert fitted == pytest.approx(tau, rel=0.2)
+
+
 def test_fit_step_without_step_or_settling():
     time, values, start, stop = response(15e-9, 0.05)
     with pytest.raises(WaveError):

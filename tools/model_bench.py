@@ -35,10 +35,9 @@ VIN = 1.1
 WARMUP = 16
 COUNTED = 256
 LEAD = 1e-9
-# At tt, reltol 3e-3 took a fifth fewer Newton iterations than the default 1e-3, with the same D,
-# no wrong decision and every phase-2 end within 1.3 mV of the default run. 5e-3 moved the
-# ends by 5 mV, and 1e-2 gave 42 wrong decisions.
-TRANSISTOR_OPTIONS = "reltol=3e-3"
+# The default reltol is kept. At tt, 3e-3 took a fifth fewer Newton iterations with the same D
+# and every phase-2 end within 1.3 mV, but gave 5 wrong decisions at ff_cold (up to 16 mV).
+TRANSISTOR_OPTIONS = ""
 
 # step run: three up steps from the supply ramp's level, then one down
 STEP_VIN = (1.3, 1.3, 1.3, 0.5)
@@ -111,19 +110,25 @@ def fit_step(time, values, start, stop):
     t, error = time[inside], (values[inside] - final) / step
 
     # The tail ends where the error stays below 0.05 % of the step. The loop overshoots by up to
-    # 3 % at tt, so the tail starts after the last crossing of the final level before that, where
-    # the error has fallen to half its peak or to 10 % of the step, whichever comes later.
+    # 3 % at tt, so the tail is taken after the last crossing of the final level, from where the
+    # error has fallen to half its peak or to 10 % of the step. Where the overshoot peaks below
+    # 0.2 % (ss_hot), it is taken before that crossing instead, down to four times the overshoot,
+    # above which the crossing does not bend it.
     large = np.nonzero(np.abs(error) >= TAIL[1])[0]
     if not len(large) or large[-1] + 1 >= len(t):
         raise WaveError(f"the window at {start:.9g} s does not settle within {TAIL[1]:.2%} of its final level")
     end = large[-1] + 1
-    crossed = np.nonzero(np.sign(error[1:end]) != np.sign(error[:end - 1]))[0]
-    after = crossed[-1] + 1 if len(crossed) else 0
-    peak = after + int(np.argmax(np.abs(error[after:end])))
+    bounds = [0, *(np.nonzero(np.sign(error[1:end]) != np.sign(error[:end - 1]))[0] + 1), end]
+    first_index, floor = bounds[-2], TAIL[1]
+    overshoot = float(np.max(np.abs(error[first_index:end])))
+    if len(bounds) > 2 and overshoot < 4 * TAIL[1]:
+        first_index, end, floor = bounds[-3], bounds[-2], 4 * overshoot
+    peak = first_index + int(np.argmax(np.abs(error[first_index:end])))
     level = min(TAIL[0], abs(error[peak]) / 2)
     begin = peak + int(np.argmax(np.abs(error[peak:end]) <= level))
     if abs(error[begin]) > level:
         raise WaveError(f"the window at {start:.9g} s never comes within {TAIL[0]:.0%} of its final level")
+    end = begin + int(np.argmax(np.abs(error[begin:end]) < floor)) if np.any(np.abs(error[begin:end]) < floor) else end
     tail_time, tail = t[begin:end], error[begin:end]
     if len(tail) < MIN_TAIL_POINTS:
         raise WaveError(f"the window at {start:.9g} s holds {len(tail)} points on its tail")
@@ -203,7 +208,7 @@ def phase2_ends(wave, vdd, count):
 # state, and not a model restarted from it each cycle. A model offset error of x adds g*x a
 # cycle, so 0.5 mV wrong is 64 mV after 256 cycles, while the true model drifts a few mV. A
 # restarted model would show 0.25 mV a cycle, below the cycle-to-cycle spread of the true model's
-# difference (0.41 mV at tt, from the sampled noise and the circuit's own departures from it).
+# difference (up to 0.43 mV at ss_hot, from the sampled noise and the circuit's own departures).
 def state_error(model, transistor):
     """Largest |model - transistor| in volts, cycle by cycle over the whole record."""
     model, transistor = np.asarray(model, float), np.asarray(transistor, float)
