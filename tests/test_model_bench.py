@@ -94,6 +94,29 @@ def test_fit_step_before_a_small_overshoot():
     assert fitted == pytest.approx(tau, rel=0.2)
 
 
+def test_envelope_tau_of_an_exponential():
+    time = np.arange(0, 300e-9, 0.1e-9)
+    assert bench.envelope_tau(time, np.exp(-time / 12e-9)) == pytest.approx(12e-9, rel=0.02)
+    assert bench.envelope_tau(time, -np.exp(-time / 12e-9)) == pytest.approx(12e-9, rel=0.02)
+
+
+def test_envelope_tau_unsettled():
+    time = np.arange(0, 100e-9, 0.1e-9)
+    with pytest.raises(WaveError):
+        bench.envelope_tau(time, np.exp(-time / 60e-9))
+
+
+def test_fit_step_ringing_then_a_slow_tail():
+    # rings about the final level, then a slow 0.09 % tail, as the step at ss_cold does
+    tau, size, start = 8e-9, 0.4, 1e-6
+    time = np.arange(0, start + 280e-9, 0.1e-9)
+    since = np.clip(time - start, 0, None)
+    error = np.exp(-since / tau) * np.cos(2 * np.pi * since / 16e-9) - 0.0009 * np.exp(-since / 40e-9) * (since > 0)
+    values = 0.9 + size - size * error
+    fitted, *_ = bench.fit_step(time, values, start, start + 230e-9)
+    assert 6e-9 < fitted < 40e-9
+
+
 def test_fit_step_without_step_or_settling():
     time, values, start, stop = response(15e-9, 0.05)
     with pytest.raises(WaveError):

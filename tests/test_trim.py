@@ -54,6 +54,8 @@ def test_figures_positive_offset_worst_hot():
     assert result["offset_untrimmed_mv"] == pytest.approx(2.4)
     assert result["switch_offset_mv"] == pytest.approx(0.3)
     assert result["offset_trimmed_mv"] == pytest.approx(0.393)
+    assert result["offset_at_trim_mv"] == pytest.approx(-0.003)
+    assert result["drift_mv"] == pytest.approx(0.396)
     assert result["span_mv"] == pytest.approx(-4.005)
     assert result["step_max_lsb"] == pytest.approx(0.267 / (4 / 15))
 
@@ -64,6 +66,8 @@ def test_figures_negative_offset_worst_cold():
     assert result["offset_untrimmed_mv"] == pytest.approx(-1.7)
     assert result["switch_offset_mv"] == pytest.approx(-0.2)
     assert result["offset_trimmed_mv"] == pytest.approx(0.199)
+    assert result["offset_at_trim_mv"] == pytest.approx(-0.098)
+    assert result["drift_mv"] == pytest.approx(0.244)
     assert result["span_mv"] == pytest.approx(4.005)
 
 

@@ -130,12 +130,16 @@ def fit_step(time, values, start, stop):
         raise WaveError(f"the window at {start:.9g} s never comes within {TAIL[0]:.0%} of its final level")
     end = begin + int(np.argmax(np.abs(error[begin:end]) < floor)) if np.any(np.abs(error[begin:end]) < floor) else end
     tail_time, tail = t[begin:end], error[begin:end]
-    if len(tail) < MIN_TAIL_POINTS:
-        raise WaveError(f"the window at {start:.9g} s holds {len(tail)} points on its tail")
-    slope = np.polyfit(tail_time, np.log(np.abs(tail)), 1)[0]
-    if slope >= 0:
-        raise WaveError(f"the tail of the window at {start:.9g} s does not decay")
-    tau = -1 / slope
+    if len(tail) >= MIN_TAIL_POINTS:
+        slope = np.polyfit(tail_time, np.log(np.abs(tail)), 1)[0]
+        if slope >= 0:
+            raise WaveError(f"the tail of the window at {start:.9g} s does not decay")
+        tau = -1 / slope
+    else:
+        # At ss_cold the output rings about its final level five times before a slow tail of
+        # 0.09 %, which leaves no clean segment to fit, so the envelope's decay is taken instead.
+        tau = envelope_tau(t, error)
+        begin = int(np.nonzero(np.abs(error) >= TAIL[0])[0][-1]) + 1
 
     # slew, from the start of the window to the tail
     grid = np.arange(start, t[begin] - SLEW_WINDOW, 0.25e-9)
@@ -144,6 +148,19 @@ def fit_step(time, values, start, stop):
     moved = value_at(time, values, grid + SLEW_WINDOW) - value_at(time, values, grid)
     slew = float(np.max(moved * np.sign(step))) / SLEW_WINDOW
     return tau, slew, step, first, final
+
+
+def envelope_tau(time, error, levels=TAIL):
+    """Time constant of the envelope from the last times that |error| reaches each of two levels."""
+    times = []
+    for level in levels:
+        above = np.nonzero(np.abs(error) >= level)[0]
+        if not len(above) or above[-1] + 1 >= len(time):
+            raise WaveError(f"the error does not stay below {level:.2%} before the window ends")
+        times.append(time[above[-1] + 1])
+    if times[1] <= times[0]:
+        raise WaveError("the error reaches its lower level before its upper one")
+    return (times[1] - times[0]) / np.log(levels[0] / levels[1])
 
 
 def step_figures(wave, vdd, cycles=STEP_CYCLES):

@@ -106,11 +106,14 @@ def trim_figures(dc_trim, sweep, switch_temps, switch_terms, trim_temp):
     """
     code = kept_code(dc_trim, switch_temps, switch_terms, trim_temp)
     switch = switch_at(switch_temps, switch_terms, trim_temp)
-    over_temp = [abs(offset + switch_at(switch_temps, switch_terms, temp)) for temp, offset in zip(*sweep)]
+    at_trim = dc_trim[code] + switch
+    totals = [offset + switch_at(switch_temps, switch_terms, temp) for temp, offset in zip(*sweep)]
     steps = [abs(dc_trim[c + 1] - dc_trim[c]) for c in CODES[:-1]]
     return {
         "offset_untrimmed_mv": (dc_trim[0] + switch) * 1e3,
-        "offset_trimmed_mv": max(over_temp + [abs(dc_trim[code] + switch)]) * 1e3,
+        "offset_trimmed_mv": max([abs(total) for total in totals] + [abs(at_trim)]) * 1e3,
+        "offset_at_trim_mv": at_trim * 1e3,
+        "drift_mv": max(abs(total - at_trim) for total in totals) * 1e3,
         "code": code,
         "switch_offset_mv": switch * 1e3,
         "step_max_lsb": max(steps) / LSB,
