@@ -60,8 +60,11 @@ check: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, each to its verdict
+# Four runs at a time: eight ngspice runs side by side took 1.5 times the CPU time each that one
+# takes alone on this machine, and four 1.15 times.
+SIGNOFF_JOBS ?= 4
 signoff: layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
 # each block's benches at the crossings of the ranges, outside CI
 CROSSINGS_CONFIG := crossings/leotrim_crossings.toml

@@ -36,8 +36,11 @@ is from the CI run of `signoff run`.
 | worst density error at -0.3, 0 and +0.3 V | at most 0.02 | | 0 | transfer, tt |
 | power while converting | at most 0.3 mW | 0.174 mW (Rz 30 um) | 0.178 mW | ones, tt |
 | OTA input noise at 10 kHz, estimated from .noise (stretch) | below 40 nV/rtHz | 52.6 nV/rtHz, not met | 53.1 nV/rtHz, not met | ota_noise, tt |
-| SNDR in 4 kHz at -6 dBFS, 1 kHz | at least 60 dB | not built (model) | | |
-| model against transistors, ones density | within 0.01 | not built (model) | | |
+| SNDR in 4 kHz at -6 dBFS, 1 kHz (model, each corner's parameters) | at least 60 dB | | 64.1 dB (ff_cold) | model |
+| model against transistors, ones density at +0.2 V | within 0.01 | | 0 at every corner | model |
+| model state against the transistor run's, 256 cycles (own row) | at most 25 mV | | 6.1 mV (tt) | model |
+| decimator: failed checks, unknown outputs after reset | 0, 0 | | 0, 0 | decimator (Icarus, model bitstream) |
+| routed decimator: violations, worst slack slow and fast | 0, at least 0 ns | | 0; 0.77 ns, 0.25 ns (hold) | flow (OpenROAD, sky130hd) |
 
 The extracted column is from the CI run on a clean clone. The schematic column is from single
 runs of each bench, and the runs marked "Rz 30 um" were made before Rz was lengthened from 30
@@ -74,13 +77,15 @@ make test     # script tests, the drawn core, then signoff run on every configur
 `make sim BENCH=settling CORNER=ss_hot` runs one bench at one corner while designing. `make layout`
 draws the core into build/layout/, checks it against the schematic and writes the extracted
 netlist that the benches simulate, and `make layout-png` draws doc/layout.png from it.
-`make crossings` runs each block's shortest bench at the crossings of the supply, process,
+`make model-plots` redraws the model's spectrum and dead-band plots from a parameter file
+(`MODEL_PARAMS=...`, by default the nominal tt file in tests/cases/). `make crossings` runs each block's shortest bench at the crossings of the supply, process,
 temperature and passive ranges that no sign-off corner holds (outside CI, about 85 CPU-minutes),
 and `make plots` redraws the datasheet's curves. The record "Crossings of the corners" gives the figures.
 
-The project needs these tools on the machine: ngspice, Magic and netgen, Python 3 with numpy (pytest for the tests,
-installed by `make setup`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's
-sign-off command. `signoff run signoff/leotrim.toml` judges every row of the specification, and
+The project needs these tools on the machine: ngspice, Magic and netgen, Icarus Verilog 13,
+Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout (`$PYTHON_EXE` with its
+module), Python 3 with numpy (pytest for the tests, installed by `make setup`), the SKY130 PDK
+under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/leotrim.toml` judges every row of the specification, and
 `signoff run signoff/leotrim_ota.toml` the drawn core alone (DRC, LVS and the phase margin), and
 its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 failed stands in `signoff/pending`, the list of open items.
@@ -91,8 +96,11 @@ failed stands in `signoff/pending`, the list of open items.
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a file: ota, trimdac, network (switches and capacitors), integrator, comparator, clkgen, leotrim (top level) |
 | layout/ | the Magic Tcl script that draws the core leotrim_ota from the kit's device generators |
-| benches/ | ngspice decks, one a bench, and the shared bench environment `env.inc` |
-| tools/ | density, decision, settling, SNDR and trim-search scripts, the extraction merge and the plots (Python) |
+| model/ | the real-number model of the modulator (SystemVerilog, Icarus) and its testbench |
+| rtl/ | the sinc2 decimator (synthesisable SystemVerilog) |
+| flow/ | the script, configuration and constraints that take the decimator through the stock OpenROAD flow |
+| benches/ | ngspice decks, one a bench, the shared bench environment `env.inc`, and the decimator's Icarus testbenches |
+| tools/ | density, decision, settling, SNDR and trim-search scripts, the model bench and runner, the decimator and flow benches, the extraction merge and the plots (Python) |
 | tests/ | tests of the scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the limits (a locked copy), the configuration and the open items |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` |
