@@ -60,9 +60,9 @@ check: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, each to its verdict
-# Four runs at a time: eight ngspice runs side by side took 1.5 times the CPU time each that one
-# takes alone on this machine, and four 1.15 times.
-SIGNOFF_JOBS ?= 4
+# Three runs at a time: side by side, ngspice runs took 1.12 times the CPU time each that one
+# takes alone with three, 1.29 times with four and 1.5 times with eight, on this machine.
+SIGNOFF_JOBS ?= 3
 signoff: layout
 	status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 

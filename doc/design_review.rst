@@ -97,7 +97,7 @@ failing case, its severity, the fix now in the design, and the bench or run that
      - 62.4 dB of gain at ff_hot with vout at 0.5 V leaves 2.4 dB before extraction.
      - medium
      - M6 is 20/1.5 um (was 6/1), and the lower mirror node lets the pair and M6 stay saturated. The lowest gain moved from 0.5 V out at ff_hot to 1.3 V out at the fast, hot, low-supply crossing.
-     - ``ota_gain`` at every corner and the crossings record. Extracted: lowest 76.2 dB at ff_hot and 74.1 dB at ff_hot at 1.62 V (ota_ac), which a row of the project's own now holds (``ota_gain_low_supply``).
+     - ``ota_gain`` at every corner and the crossings record. Extracted: lowest 76.2 dB at ff_hot and 74.1 dB at ff_hot at 1.62 V (ota_ac), which a row of the project's own now holds (``ota_gain_low_supply``). The model's DC sweep shows the dead band, about +-16 uV at 76 dB (the datasheet's dead-band plot, model, nominal parameters).
    * - R12
      - Wrong latch decisions are kept away only by time-step pacing, and nothing counts them.
      - medium
@@ -136,5 +136,5 @@ failing case, its severity, the fix now in the design, and the bench or run that
    * - R19
      - The model's locked rows cannot see a gain slip or a millivolt offset error.
      - medium
-     - Waits for the model: the model fault is chosen by the numbers, and a row compares the integrator's state with the transistor run's.
-     - Not built yet (the model is an open item).
+     - The model bench feeds the transistor run's own decisions to the model and compares the two integrator states at the end of every phase 2, accumulated over 256 cycles, so an offset error of x drifts g x a cycle. The planted circuit fault wires the low DAC level to ref06, which moves the density, as the numbers of this row suggest.
+     - ``model_state`` at every corner (at most 25 mV, the drift of an offset 0.2 mV wrong), 1.5 to 6.1 mV (model, CI run, 6.1 mV at tt). With vos moved by +-0.5 mV in a copy of the tt parameters the difference was 69.6 and 57.5 mV (model bench, tt). The DAC fault gave 0.715 on the transistors against 0.688 on the model at tt and is caught by ``model_agreement`` (0.023 to 0.027 against 0.01 at every corner, CI run).

@@ -36,13 +36,16 @@ is from the CI run of `signoff run`.
 | worst density error at -0.3, 0 and +0.3 V | at most 0.02 | | 0 | transfer, tt |
 | power while converting | at most 0.3 mW | 0.174 mW (Rz 30 um) | 0.178 mW | ones, tt |
 | OTA input noise at 10 kHz, estimated from .noise (stretch) | below 40 nV/rtHz | 52.6 nV/rtHz, not met | 53.1 nV/rtHz, not met | ota_noise, tt |
-| SNDR in 4 kHz at -6 dBFS, 1 kHz (model, each corner's parameters) | at least 60 dB | | 64.1 dB (ff_cold) | model |
+| SNDR in 4 kHz at -6 dBFS, 1 kHz (model, each corner's parameters) | at least 60 dB | | 64.1 dB (ff_cold), 65.7 dB at tt | model |
 | model against transistors, ones density at +0.2 V | within 0.01 | | 0 at every corner | model |
 | model state against the transistor run's, 256 cycles (own row) | at most 25 mV | | 6.1 mV (tt) | model |
 | decimator: failed checks, unknown outputs after reset | 0, 0 | | 0, 0 | decimator (Icarus, model bitstream) |
-| routed decimator: violations, worst slack slow and fast | 0, at least 0 ns | | 0; 0.77 ns, 0.25 ns (hold) | flow (OpenROAD, sky130hd) |
+| routed decimator: violations, worst slack slow and fast | 0, at least 0 ns | | 0; 0.77 ns and 0.25 ns (hold) | flow (OpenROAD, sky130hd) |
 
-The extracted column is from the CI run on a clean clone. The schematic column is from single
+The extracted column is from the CI run on a clean clone. The model rows are figures of the
+model with each corner's parameters, taken from block runs on the extracted OTA, and of the
+transistor run it is compared with. The decimator rows are of its logic in Icarus and of its
+routed netlist. The schematic column is from single
 runs of each bench, and the runs marked "Rz 30 um" were made before Rz was lengthened from 30
 to 34 um, which changes only the loop's dynamics. The two untrimmed sigmas are different draws of the
 same 20 seeds, because the extracted netlist orders its devices differently, and the compacted
