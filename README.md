@@ -61,8 +61,10 @@ at every corner (43.4 deg at ff_hot). Phase margin on the extracted core (ota_lo
 |---|---|---|---|---|---|
 | phase margin | 80.6 deg | 90.2 deg | 82.2 deg | 77.1 deg | 69.4 deg |
 
-The whole CI run used 4,978 s of user and 37 s of system CPU (84 CPU-minutes) in 1,070 s of
-wall time on 8 cores. Settling at ss_hot, the plan's corner for it, is 96.7 ns (settling, CI run).
+The whole CI run, which now also holds the model bench and its fault, the decimator and its
+flow, used 9,331 s of user and 77 s of system CPU (157 CPU-minutes) in 4,335 s of wall time on 8
+cores with signoff at three jobs. That is over the budget of 150 CPU-minutes, an open item
+(ci_cpu in signoff/pending). Settling at ss_hot, the plan's corner for it, is 96.7 ns (settling, CI run).
 
 The datasheet has the pins, the timing and the trim procedure. Every row that
 is not met and every part not built yet stands in `signoff/pending`.
