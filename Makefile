@@ -15,8 +15,8 @@ all: test
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# the modulator at typical: ones density and power
-demo: setup
+# the modulator at typical: ones density and power, on the drawn core's extraction
+demo: setup layout
 	signoff sim $(CONFIG) ones --corner tt --out build/demo
 
 # one bench at one corner while designing

@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from decisions import decision_figures, decisions
 from density import sample_bits
 from run_model import ModelError, run, sndr, write_params
-from trim import (CLOCK_START, EDGE, FIRST_SHIFT, PERIOD, SimulationError, alter_lines, capacitor_ratio,
+from trim import (CLKGEN, CLOCK_START, EDGE, INTEGRATOR, FIRST_SHIFT, PERIOD, SimulationError, alter_lines, capacitor_ratio,
                   check_temperature, d_source, dc_head, includes, load, run_ngspice, stepped_source, switch_term)
 from waveform import WaveError, crossings, fail, mean_between, print_figures, value_at
 
@@ -27,6 +27,7 @@ BAND = 4e3
 NOISE_FROM = RATE / 2 ** 16
 
 VTH = 0.9
+VMID = 0.9
 DAC_LOW, DAC_HIGH = 0.5, 1.3
 SEED = 1
 
@@ -272,9 +273,8 @@ def step_deck(header, netlist, integrator, environment, vdd):
         d_source("Vdb", "dbs", STEP_D, vdd, complement=True),
         "Rdb dbs db 1k",
         "",
-        "xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db leotrim_clkgen",
-        "xint vdd 0 ibias vin ref05 ref06 ref09 ref13 p1 p1b p1d p1db p2 p2b p2d p2db d db vout "
-        "trim4 trim3 trim2 trim1 trim0 leotrim_integrator",
+        CLKGEN,
+        INTEGRATOR,
         "Cload vout 0 20f",
         "",
         "* a breakpoint every nanosecond through both measured phases",
@@ -471,8 +471,10 @@ def main():
 
         # The model starts where the warm-up left the transistors, because the first cycles after
         # the supply ramp clip the OTA near ground, which the model does not hold.
+        # The leak pulls toward 0.9 V, where the OTA's offset was measured, and not toward the
+        # transistor run's own mean state, which the replay is judged against.
         params["state0"] = ends[WARMUP]
-        params["vmid"] = float(np.mean(ends[WARMUP + 1:]))
+        params["vmid"] = VMID
         params = {name: params[name] for name in PARAMETERS}
         path = folder / "model_params.txt"
         write_params(params, path)

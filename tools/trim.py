@@ -42,6 +42,11 @@ CENTRING_RUNS = 3
 FIRST_SHIFT = 5
 MAX_SHIFT = 12
 
+# clock generator and integrator as the clocked benches instantiate them
+CLKGEN = "xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db leotrim_clkgen"
+INTEGRATOR = ("xint vdd 0 ibias vin ref05 ref06 ref09 ref13 p1 p1b p1d p1db p2 p2b p2d p2db d db vout "
+              "trim4 trim3 trim2 trim1 trim0 leotrim_integrator")
+
 LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
                         r"unable to open|undefined parameter|too (few|many) parameters for subcircuit|transient op",
                         re.I | re.M)
@@ -262,9 +267,8 @@ def integrator_deck(header, netlist, integrator, environment, vdd, temp, shift, 
         d_source("Vdb", "dbs", bits, vdd, complement=True),
         "Rdb dbs db 1k",
         "",
-        "xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db leotrim_clkgen",
-        "xint vdd 0 ibias vin ref05 ref06 ref09 ref13 p1 p1b p1d p1db p2 p2b p2d p2db d db vout "
-        "trim4 trim3 trim2 trim1 trim0 leotrim_integrator",
+        CLKGEN,
+        INTEGRATOR,
         "* comparator input",
         "Cload vout 0 20f",
         "",
