@@ -24,6 +24,18 @@ Rpace3 pace3 0 1k
 Vpace4 pace4 0 PULSE(0 1 {tclk0+1n+tdecide+4n} 1n 1n 0.5n {tper})
 Rpace4 pace4 0 1k
 
+* decision, a breakpoint every 0.25 ns from 2.5 ns before p1 rises to 1.25 ns after
+* The coarser set above let a step of about 1 ns span the regeneration at sf, 1.62 V, -40 C,
+* and the latch then kept its old state (4 wrong decisions in 273).
+Vdense0 dense0 0 PULSE(0 1 {tclk0+1n+tdecide-2.5n} 0.25n 0.25n 0.25n {tper})
+Rdense0 dense0 0 1k
+Vdense1 dense1 0 PULSE(0 1 {tclk0+1n+tdecide-1.5n} 0.25n 0.25n 0.25n {tper})
+Rdense1 dense1 0 1k
+Vdense2 dense2 0 PULSE(0 1 {tclk0+1n+tdecide-0.5n} 0.25n 0.25n 0.25n {tper})
+Rdense2 dense2 0 1k
+Vdense3 dense3 0 PULSE(0 1 {tclk0+1n+tdecide+0.5n} 0.25n 0.25n 0.25n {tper})
+Rdense3 dense3 0 1k
+
 * reset, breakpoints from 1.5 ns before p1 falls to 3.5 ns after
 Vreset0 reset0 0 PULSE(0 1 {tclk0+1n+tper/2+treset-1.5n} 1n 1n 0.5n {tper})
 Rreset0 reset0 0 1k
