@@ -15,7 +15,9 @@ Vp2 p2 0 {vdd}
 Vp2b p2b 0 0
 Vd d 0 {vdd}
 Vdb db 0 0
-Xnet vdd 0 vin ref05 ref06 ref13 p1 p1b p1 p1b p2 p2b p2 d db vg out leotrim_network
+Vs s 0 0
+Vsb sb 0 {vdd}
+Xnet vdd 0 vin ref05 ref06 ref13 p1 p1b p2 p2b p1 p1b p2 s sb d db vg out leotrim_network
 
 * comparator on out, resetting (clk low)
 Vclk clk_source 0 0

@@ -17,6 +17,10 @@ Vclka clkm 0 PULSE(0 {vdd} {tclk0} 2n 2n {tper/2-2n} {tper} 8)
 Vclkb clks clkm PULSE(0 {vdd} {tstretch} 2n 2n {tper/2-2n} {tslow} 5)
 Rclk clks clk 50
 
+* normal state, no chop
+Vswap swaps 0 0
+Rswap swaps swap 1k
+
 * full scale in turn: a +0.4 V step at 1.3 V in (D low), a -0.4 V step at 0.5 V in (D high)
 * A window whose decision matches its input (1.3 V in with D high) holds no step, and the
 * script skips it, so at least three of the four windows are steps of both signs.
@@ -26,7 +30,7 @@ Vin vins 0 PWL(0 0.9 {tstretch+5n} 0.9 {tstretch+7n} 1.3
 + {tstretch+3*tslow+5n} 1.3 {tstretch+3*tslow+7n} 0.5)
 Rin vins vin 1k
 
-xmod vdd 0 vin ref05 ref06 ref09 ref13 ibias clk trim4 trim3 trim2 trim1 trim0 dout leotrim
+xmod vdd 0 vin ref05 ref06 ref09 ref13 ibias clk swap trim4 trim3 trim2 trim1 trim0 dout leotrim
 Cdout dout 0 20f
 
 * fine steps while vout settles

@@ -15,7 +15,11 @@ Rin vins vin 1k
 Vclk clks 0 PULSE(0 {vdd} {tclk0} 2n 2n {tper/2-2n} {tper})
 Rclk clks clk 50
 
-xmod vdd 0 vin ref05 ref06 ref09 ref13 ibias clk trim4 trim3 trim2 trim1 trim0 dout leotrim
+* normal state, no chop
+Vswap swaps 0 0
+Rswap swaps swap 1k
+
+xmod vdd 0 vin ref05 ref06 ref09 ref13 ibias clk swap trim4 trim3 trim2 trim1 trim0 dout leotrim
 Cdout dout 0 20f
 
 .save v(clk) v(dout) v(vsup) v(xmod.p1) v(xmod.vout) v(ref09)

@@ -1,6 +1,6 @@
 * Two-phase non-overlapping clock generator
 
-.subckt leotrim_clkgen vdd vss clk p1 p1b p1d p1db p2 p2b p2d p2db
+.subckt leotrim_clkgen vdd vss clk swap p1 p1b p2 p2b pvin pvinb pdac pdacb s sb
 
 * clock input
 XI1N clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small input load
@@ -53,6 +53,59 @@ XB21P delay23 early2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 XB22N late2 delay23 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restores the edge
 XB22P late2 delay23 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the edge
 
+* swap retiming, master-slave on the falling edge of the delayed phase 2
+* Clocked on p2d, the phase 2 that S1 or S2 actually sees, so s moves only after both S3 and
+* S4 are open and both delayed phases are low, and neither mux below can glitch.
+XR1N swapb swap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input pin buffer
+XR1P swapb swap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pin buffer
+XR2N retimeb p2d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local clock
+XR2P retimeb p2d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local clock
+XR3N retime retimeb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local clock
+XR3P retime retimeb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local clock
+XR4N master retime swapb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master open in phase 2
+XR4P master retimeb swapb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master open in phase 2
+XR5N masterb master vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master latch
+XR5P masterb master vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master latch
+XR6N masterkeep masterb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master latch
+XR6P masterkeep masterb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master latch
+XR7N master retimeb masterkeep vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master hold
+XR7P master retime masterkeep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master hold
+XR8N slave retimeb masterb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slave open after p2d falls
+XR8P slave retime masterb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave open after p2d falls
+XR9N slaveb slave vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slave latch
+XR9P slaveb slave vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave latch
+XR10N slavekeep slaveb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slave latch
+XR10P slavekeep slaveb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave latch
+XR11N slave retime slavekeep vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slave hold
+XR11P slave retimeb slavekeep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave hold
+XR12N s slaveb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 gates, routed to the network
+XR12P s slaveb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 gates, routed to the network
+XR13N sb s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 14 gates, routed to the network
+XR13P sb s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 14 gates, routed to the network
+
+* phase muxes, vin side gets the delayed phase 1 while s is low
+* Pass gates, because a mux input only changes while both delayed phases are low.
+XMV1N vinlate sb late1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one driver input
+XMV1P vinlate s late1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one driver input
+XMV2N vinlate s late2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one driver input
+XMV2P vinlate sb late2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one driver input
+XMD1N daclate s late1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one driver input
+XMD1P daclate sb late1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one driver input
+XMD2N daclate sb late2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one driver input
+XMD2P daclate s late2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one driver input
+
+* delayed phases as the switches see them, back to the phase gates
+* The non-overlap gating waits on the mux outputs, not on late1 and late2, so that the mux
+* and driver delay of each state is inside the gap.
+XF1N p1d sb pvin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR input and wire
+XF1P p1d s pvin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR input and wire
+XF2N p1d s pdac vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR input and wire
+XF2P p1d sb pdac vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR input and wire
+XF3N p2d sb pdac vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR input and retiming clock
+XF3P p2d s pdac vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR input and retiming clock
+XF4N p2d s pvin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR input and retiming clock
+XF4P p2d sb pvin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR input and retiming clock
+
 * output drivers
 * Each complement is driven through an always-on transmission gate in place of the
 * inverter on its true side, so that a phase and its complement cross together.
@@ -65,14 +118,14 @@ XO1BP p1 early1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XO1CN p1b early1t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate load
 XO1CP p1b early1t vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch gate load
 
-XO2AN late1b late1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to pass gate
-XO2AP late1b late1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to pass gate
-XO2TN late1t vdd late1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to inverter
-XO2TP late1t vss late1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to inverter
-XO2BN p1d late1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 um switch gate
-XO2BP p1d late1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um switch gate
-XO2CN p1db late1t vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um LVT switch gate
-XO2CP p1db late1t vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um LVT switch gate
+XO2AN vinlateb vinlate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to pass gate
+XO2AP vinlateb vinlate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to pass gate
+XO2TN vinlatet vdd vinlate vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to inverter
+XO2TP vinlatet vss vinlate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to inverter
+XO2BN pvin vinlateb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 um switch gate
+XO2BP pvin vinlateb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um switch gate
+XO2CN pvinb vinlatet vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um LVT switch gate
+XO2CP pvinb vinlatet vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um LVT switch gate
 
 XO3AN early2b early2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to pass gate
 XO3AP early2b early2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to pass gate
@@ -83,14 +136,14 @@ XO3BP p2 early2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XO3CN p2b early2t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate load
 XO3CP p2b early2t vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch gate load
 
-XO4AN late2b late2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to pass gate
-XO4AP late2b late2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to pass gate
-XO4TN late2t vdd late2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to inverter
-XO4TP late2t vss late2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to inverter
-XO4BN p2d late2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two NAND inputs
-XO4BP p2d late2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two NAND inputs
-XO4CN p2db late2t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two NAND inputs
-XO4CP p2db late2t vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two NAND inputs
+XO4AN daclateb daclate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to pass gate
+XO4AP daclateb daclate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to pass gate
+XO4TN daclatet vdd daclate vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to inverter
+XO4TP daclatet vss daclate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to inverter
+XO4BN pdac daclateb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two NAND inputs
+XO4BP pdac daclateb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two NAND inputs
+XO4CN pdacb daclatet vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two NAND inputs
+XO4CP pdacb daclatet vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two NAND inputs
 
 * wire loads, internal nodes in a 40 um by 20 um cell
 Cwclkb clkb vss 2f
@@ -109,15 +162,28 @@ Cwearly1 early1 vss 3f
 Cwearly2 early2 vss 3f
 Cwlate1 late1 vss 3f
 Cwlate2 late2 vss 3f
+Cwvinlate vinlate vss 2f
+Cwdaclate daclate vss 2f
+Cwp1d p1d vss 3f
+Cwp2d p2d vss 3f
+Cwswapb swapb vss 1f
+Cwretime retime vss 2f
+Cwretimeb retimeb vss 2f
+Cwmaster master vss 1f
+Cwmasterb masterb vss 1f
+Cwslave slave vss 1f
+Cwslaveb slaveb vss 1f
 
 * wire loads, outputs routed about 100 um to the integrator switches
 Cwp1 p1 vss 10f
 Cwp1b p1b vss 10f
-Cwp1d p1d vss 10f
-Cwp1db p1db vss 10f
 Cwp2 p2 vss 10f
 Cwp2b p2b vss 10f
-Cwp2d p2d vss 10f
-Cwp2db p2db vss 10f
+Cwpvin pvin vss 10f
+Cwpvinb pvinb vss 10f
+Cwpdac pdac vss 10f
+Cwpdacb pdacb vss 10f
+Cws s vss 10f
+Cwsb sb vss 10f
 
 .ends leotrim_clkgen

@@ -1,6 +1,6 @@
 * leotrim switched-capacitor network: sampling and integrating capacitors, switches, DAC select
 
-.subckt leotrim_network vdd vss vin ref05 ref06 ref13 p1 p1b p1d p1db p2 p2b p2d d db vg vout
+.subckt leotrim_network vdd vss vin ref05 ref06 ref13 p1 p1b p2 p2b pvin pvinb pdac s sb d db vg vout
 
 * Cs, 1 pF: bottom plate on the driven side, top plate on the summing side
 xcs1 csr csl sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -12,10 +12,10 @@ xci2 vg vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xci3 vg vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xci4 vg vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* S1, vin onto Cs in phase 1 (delayed phase, bottom-plate sampling)
-xs1n vin p1d csl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* S1, vin onto Cs on its delayed phase (phase 1, or phase 2 when swapped)
+xs1n vin pvin csl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * lvt so the gate conducts at 0.9 V from 1.62 V
-xs1p vin p1db csl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs1p vin pvinb csl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * S2, the 1-bit DAC level onto Cs in phase 2
 xs2hn ref13 sel13 csl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -38,18 +38,29 @@ xs4p csr p2b vg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.
 xs4dn vg p2b vg vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xs4dp vg p2 vg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* DAC select, sel13 = p2d and d, sel05 = p2d and db
-xg13pa sel13b p2d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg13pb sel13b d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg13na sel13b p2d g13m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg13nb g13m d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* decision as fed back, pick13 = d xor s
+* In the swapped state the loop stays negative only with the select inverted.
+xx13an pick13 sb d vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xx13ap pick13 s d vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xx13bn pick13 s db vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xx13bp pick13 sb db vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xx05an pick05 sb db vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xx05ap pick05 s db vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xx05bn pick05 s d vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xx05bp pick05 sb d vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DAC select, sel13 = pdac and pick13, sel05 = pdac and pick05
+xg13pa sel13b pdac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg13pb sel13b pick13 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg13na sel13b pdac g13m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg13nb g13m pick13 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi13p sel13 sel13b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi13n sel13 sel13b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xg05pa sel05b p2d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg05pb sel05b db vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg05na sel05b p2d g05m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg05nb g05m db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg05pa sel05b pdac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg05pb sel05b pick05 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg05na sel05b pdac g05m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg05nb g05m pick05 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi05p sel05 sel05b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi05n sel05 sel05b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -61,5 +72,7 @@ Cwcsr csr vss 5f
 Cwvg vg vss 10f
 Cwsel sel13 vss 3f
 Cwsel05 sel05 vss 3f
+Cwpick13 pick13 vss 2f
+Cwpick05 pick05 vss 2f
 
 .ends leotrim_network

@@ -43,8 +43,9 @@ FIRST_SHIFT = 5
 MAX_SHIFT = 12
 
 # clock generator and integrator as the clocked benches instantiate them
-CLKGEN = "xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db leotrim_clkgen"
-INTEGRATOR = ("xint vdd 0 ibias vin ref05 ref06 ref09 ref13 p1 p1b p1d p1db p2 p2b p2d p2db d db vout "
+CLKGEN = ("Vswap swaps 0 0\nRswap swaps swap 1k\n"
+          "xclk vdd 0 clk swap p1 p1b p2 p2b pvin pvinb pdac pdacb s sb leotrim_clkgen")
+INTEGRATOR = ("xint vdd 0 ibias vin ref05 ref06 ref09 ref13 p1 p1b p2 p2b pvin pvinb pdac pdacb s sb d db vout "
               "trim4 trim3 trim2 trim1 trim0 leotrim_integrator")
 
 LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
