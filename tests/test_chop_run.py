@@ -39,7 +39,7 @@ def chopped_wave(path, normal=3, swapped=3, swap_at=None, vout=None, d=None, s_e
     dout = [bit ^ state for bit, state in zip(decided, high)]
     if vout is None:
         vout = [0.9 + (0.05 if bit else -0.05) for bit in decided[1:]] + [0.9]
-    edges = s_edges if s_edges is not None else [rising(swap_at) - 10e-9]
+    edges = s_edges if s_edges is not None else [rising(swap_at) + 15e-9]
     state = [(0, 0)]
     for n, edge in enumerate(edges):
         level = VDD * ((n + 1) % 2)
@@ -112,8 +112,13 @@ def test_wrong_decision_counted_on_d(tmp_path):
 
 
 def test_s_rising_twice_fails(tmp_path):
-    edges = [rising(SWAP) - 10e-9, falling(SWAP + 5), rising(SWAP + 10) - 10e-9]
+    edges = [rising(SWAP) + 15e-9, falling(SWAP + 5), rising(SWAP + 10) + 15e-9]
     assert_fails(run(chopped_wave(tmp_path / "a.txt", s_edges=edges), "--vdd", VDD, "--level", 0.2))
+
+
+def test_s_rising_mid_cycle_fails(tmp_path):
+    path = chopped_wave(tmp_path / "a.txt", s_edges=[rising(SWAP) + PERIOD / 2])
+    assert_fails(run(path, "--vdd", VDD, "--level", 0.2))
 
 
 def test_no_swap_fails(tmp_path):

@@ -22,12 +22,12 @@ NAMES = ["v(clk)", "v(dout)", "v(xmod.p1)", "v(xmod.vout)", "v(ref09)", "v(xmod.
 def first_swapped_cycle(time, clk, state, vdd, warmup):
     """Index of the first cycle (counted from the first clk rise) that runs in the swapped state.
 
-    s must be low from the end of the warm-up and rise exactly once after it. The cycle is the
-    first one whose clk rise follows that edge.
+    s must be low from the end of the warm-up and rise exactly once after it, where phase 2 ends
+    just after a clk rise, so that the cycle begun by that rise is the first swapped one.
     """
     rises = crossings(time, clk, vdd / 2, 1)
-    if len(rises) <= warmup:
-        raise WaveError(f"{len(rises)} clk rising edges, more than {warmup} needed")
+    if len(rises) <= warmup + 1:
+        raise WaveError(f"{len(rises)} clk rising edges, more than {warmup + 1} needed")
     settled = rises[warmup]
     if value_at(time, state, settled) > vdd / 2:
         raise WaveError("s is high at the end of the warm-up")
@@ -37,10 +37,11 @@ def first_swapped_cycle(time, clk, state, vdd, warmup):
         raise WaveError(f"s rises {len(edges)} times after the warm-up, once expected")
     if np.any(crossings(time, state, vdd / 2, -1) > edges[0]):
         raise WaveError("s falls again after the swap")
-    after = np.nonzero(rises > edges[0])[0]
-    if not len(after):
-        raise WaveError("the record ends at the swap")
-    return int(after[0]), rises
+    cycle = int(np.nonzero(rises < edges[0])[0][-1])
+    period = float(np.median(np.diff(rises)))
+    if edges[0] - rises[cycle] > period / 4:
+        raise WaveError(f"s rises {(edges[0] - rises[cycle]) * 1e9:.1f} ns after clk, not where phase 2 ends")
+    return cycle, rises
 
 
 def densities(time, clk, dout, vdd, swapped, warmup, count):
