@@ -211,15 +211,15 @@ def cycle_noise(temp, ota_band_rms, rate=RATE, band=BAND, cap=SAMPLING_CAP):
     return float(np.sqrt(sampled + ota))
 
 
-def phase2_ends(wave, vdd, count):
-    """v(vout) just before each clk rise, the first being the state before the clock starts."""
+def phase2_ends(wave, vdd, count, signal="v(xmod.vout)"):
+    """The integrator output just before each clk rise, the first being the state before the clock starts."""
     rises = crossings(wave["time"], wave["v(clk)"], vdd / 2, 1)
     if len(rises) < count:
         raise WaveError(f"{len(rises)} clk rising edges, {count} needed")
     rises = rises[:count]
     if rises[0] - LEAD < wave["time"][0]:
         raise WaveError("the first clk rise comes before the record")
-    return value_at(wave["time"], wave["v(xmod.vout)"], rises - LEAD)
+    return value_at(wave["time"], wave[signal], rises - LEAD)
 
 
 # We compare the state accumulated over the whole replay, started once from the transistor
@@ -255,37 +255,38 @@ def dc_offset_deck(header, netlist, environment, vdd):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def step_deck(header, netlist, integrator, environment, vdd):
-    cycles = len(STEP_VIN)
+def step_deck(header, netlist, integrator, environment, vdd, levels=STEP_VIN, bits=STEP_D, fine_cycles=STEP_CYCLES,
+              title="model bench: integrator steps of 0.4 V", wave="step", nodes=("p2", "vout"), options=""):
+    """The integrator from a supply ramp, vin and D set each cycle, with a breakpoint every ns in the given phase 2s."""
+    cycles = len(levels)
     fine = [f"Vfine{n} fine{n} 0 PULSE(0 1 {CLOCK_START + cycle * PERIOD + PERIOD / 2:.9g} 1n 1n 1n 4n {FINE_PERIODS})\n"
-            f"Rfine{n} fine{n} 0 1k" for n, cycle in enumerate(STEP_CYCLES)]
+            f"Rfine{n} fine{n} 0 1k" for n, cycle in enumerate(fine_cycles)]
     return "\n".join([
-        "* model bench: integrator steps of 0.4 V",
+        f"* {title}",
         includes(header, netlist, integrator, environment),
+        *([f".option {options}"] if options else []),
         "",
         "Vsup vsup 0 PWL(0 0 2u {vdd})",
         f"Vclk clks 0 PULSE(0 {{vdd}} {CLOCK_START:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.9g} {PERIOD:.9g})",
         "Rclk clks clk 50",
-        stepped_source("Vin", "vins", STEP_VIN, STEP_VIN[0]),
+        stepped_source("Vin", "vins", levels, levels[0]),
         "Rin vins vin 1k",
-        d_source("Vd", "ds", STEP_D, vdd),
+        d_source("Vd", "ds", bits, vdd),
         "Rd ds d 1k",
-        d_source("Vdb", "dbs", STEP_D, vdd, complement=True),
+        d_source("Vdb", "dbs", bits, vdd, complement=True),
         "Rdb dbs db 1k",
         "",
         CLKGEN,
         INTEGRATOR,
         "Cload vout 0 20f",
         "",
-        "* a breakpoint every nanosecond through both measured phases",
-        *fine,
-        "",
+        *(["* a breakpoint every nanosecond through both measured phases", *fine, ""] if fine else []),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save p2 vout",
+        f"save {' '.join(nodes)}",
         f"tran 5n {CLOCK_START + (cycles + 0.25) * PERIOD:.9g}",
-        "wrdata step.txt v(p2) v(vout)",
+        f"wrdata {wave}.txt {' '.join(f'v({node})' for node in nodes)}",
         ".endc",
         ".end",
         "",
@@ -402,7 +403,8 @@ class Timer:
         self.last = now
 
 
-def block_parameters(folder, files, vdd, temp, timer):
+def integrator_parameters(folder, files, vdd, temp, timer):
+    """g, gain_db, vos, tau and slew of the model from the network, the OTA and the integrator."""
     header, netlist, integrator, environment = files
     params = {"g": capacitor_ratio((IP / "network.spice").read_text())}
 
@@ -424,6 +426,12 @@ def block_parameters(folder, files, vdd, temp, timer):
     check_temperature(output, "step", temp)
     params["tau"], params["slew"] = step_figures(load(folder / "step.txt", ["v(p2)", "v(vout)"]), vdd)
     timer.mark("step")
+    return params
+
+
+def block_parameters(folder, files, vdd, temp, timer):
+    header, netlist, integrator, environment = files
+    params = integrator_parameters(folder, files, vdd, temp, timer)
 
     output = run_ngspice(folder, "ramp", comparator_deck(header, netlist, environment))
     check_temperature(output, "ramp", temp)

@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""Short model bench at one corner: the model's integrator state against a transistor integrator's over set steps."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from model_bench import (DAC_HIGH, DAC_LOW, PARAMETERS, SEED, VMID, VTH, ParseError, Timer, integrator_parameters,
+                         phase2_ends, state_error, step_deck)
+from run_model import ModelError, run, write_params
+from trim import SimulationError, check_temperature, load, run_ngspice
+from waveform import WaveError, fail, print_figures
+
+ROOT = Path(__file__).resolve().parents[1]
+
+VIN = 1.1
+# Two steps of 0.4 V lift vout from where the supply ramp leaves it, 0.01 to 0.14 V, and a cycle
+# with vin on the high DAC level, which steps by nothing, lets the OTA leave the clipping of the
+# first cycle before the compared steps.
+WARMUP_VIN = (1.3, 1.3, 1.3)
+WARMUP_D = (0, 0, 1)
+# the modulator's own pattern at +0.2 V, which steps by +0.3 and -0.1 V
+PATTERN = (1, 0, 1, 1, 1, 0, 1, 1)
+STATE_RANGE = (0.5, 1.3)
+# The difference is a sum over eight steps of a few tens of microvolts each, and ngspice's default
+# reltol leaves an error of that size in every phase 2.
+OPTIONS = "reltol=1e-4"
+VOS_SHIFT = 0.2e-3
+
+
+def compare_deck(header, netlist, integrator, environment, vdd):
+    return step_deck(header, netlist, integrator, environment, vdd, levels=WARMUP_VIN + (VIN,) * len(PATTERN),
+                     bits=WARMUP_D + PATTERN, fine_cycles=(), title="model step: set D pattern at +0.2 V",
+                     wave="compare", nodes=("clk", "vout"), options=OPTIONS)
+
+
+def transistor_states(wave, vdd):
+    """(state before the first compared phase 2, state after each compared phase 2) of the integrator run."""
+    ends = phase2_ends(wave, vdd, len(WARMUP_D) + len(PATTERN) + 1, signal="v(vout)")
+    start, states = ends[len(WARMUP_D)], ends[len(WARMUP_D) + 1:]
+    if min(start, *states) < STATE_RANGE[0] or max(start, *states) > STATE_RANGE[1]:
+        raise WaveError(f"the compared states run from {min(start, *states):.3f} to {max(start, *states):.3f} V, "
+                        f"outside {STATE_RANGE[0]} to {STATE_RANGE[1]} V")
+    return start, states
+
+
+def model_parameters(block, state0):
+    """The model's parameters for a replay of the set pattern.
+
+    vn is zero, because a transient has no noise. vth and vos_cmp take no part, since D is set.
+    """
+    params = dict(block, vth=VTH, vos_cmp=0.0, vn=0.0, vdac_low=DAC_LOW, vdac_high=DAC_HIGH, vmid=VMID,
+                  state0=state0, seed=SEED)
+    return {name: params[name] for name in PARAMETERS}
+
+
+def replay(params, folder):
+    _, states = run(params, folder, len(PATTERN), vin=VIN, dseq=PATTERN)
+    return states
+
+
+def main():
+    script = os.path.basename(sys.argv[0])
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        fail(script, f"environment: {error}")
+    files = (header, netlist, ROOT / "ip" / "integrator.spice", ROOT / "benches" / "env.inc")
+    timer = Timer()
+
+    try:
+        block = integrator_parameters(folder, files, vdd, temp, timer)
+
+        output = run_ngspice(folder, "compare", compare_deck(*files, vdd))
+        check_temperature(output, "compare", temp)
+        start, transistor = transistor_states(load(folder / "compare.txt", ["v(clk)", "v(vout)"]), vdd)
+        timer.mark("compared run")
+
+        params = model_parameters(block, start)
+        write_params(params, folder / "model_params.txt")
+        model = replay(params, folder / "model")
+        difference = state_error(model, transistor)
+
+        # the same replay with vos 0.2 mV off either way, which the row must catch
+        shifted = min(state_error(replay(dict(params, vos=params["vos"] + sign * VOS_SHIFT), folder / "model"),
+                                  transistor) for sign in (1, -1))
+        timer.mark("model runs")
+    except (OSError, ValueError, WaveError, ParseError, SimulationError, ModelError) as error:
+        fail(script, str(error))
+
+    print_figures({
+        "step_error_mv": difference * 1e3,
+        "step_error_shifted_mv": shifted * 1e3,
+        "step_drift_mv": (model[-1] - transistor[-1]) * 1e3,
+        "state_min": float(np.min(transistor)),
+        "state_max": float(np.max(transistor)),
+        "g": params["g"],
+        "gain_db": params["gain_db"],
+        "vos_mv": params["vos"] * 1e3,
+        "tau_ns": params["tau"] * 1e9,
+        "slew_v_us": params["slew"] * 1e-6,
+    })
+
+
+if __name__ == "__main__":
+    main()
