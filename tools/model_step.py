@@ -17,16 +17,16 @@ from waveform import WaveError, fail, print_figures
 ROOT = Path(__file__).resolve().parents[1]
 
 VIN = 1.1
-# Two steps of 0.4 V lift vout from where the supply ramp leaves it, 0.01 to 0.14 V, and a cycle
+# Two steps of 0.4 V lift vout from where the supply ramp leaves it, 0.03 to 0.14 V, and a cycle
 # with vin on the high DAC level, which steps by nothing, lets the OTA leave the clipping of the
 # first cycle before the compared steps.
 WARMUP_VIN = (1.3, 1.3, 1.3)
 WARMUP_D = (0, 0, 1)
 # the modulator's own pattern at +0.2 V, which steps by +0.3 and -0.1 V
-PATTERN = (1, 0, 1, 1, 1, 0, 1, 1)
+PATTERN = (0, 1, 1, 1, 0, 1, 1, 1)
 STATE_RANGE = (0.5, 1.3)
-# The difference is a sum over eight steps of a few tens of microvolts each, and ngspice's default
-# reltol leaves an error of that size in every phase 2.
+# At ngspice's default reltol the eight steps drifted 0.10 mV from a run at 1e-5 (tt), the size of
+# the model's own difference, against 0.01 mV at 1e-4, which the trim bench's integrator uses too.
 OPTIONS = "reltol=1e-4"
 VOS_SHIFT = 0.2e-3
 
