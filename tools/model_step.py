@@ -25,7 +25,7 @@ WARMUP_D = (0, 0, 1)
 # the modulator's own pattern at +0.2 V, which steps by +0.3 and -0.1 V
 PATTERN = (0, 1, 1, 1, 0, 1, 1, 1)
 STATE_RANGE = (0.5, 1.3)
-# At ngspice's default reltol the eight steps drifted 0.10 mV from a run at 1e-5 (tt), the size of
+# At ngspice's default reltol the eight steps drifted 0.16 mV from a run at 1e-5 (tt), three times
 # the model's own difference, against 0.01 mV at 1e-4, which the trim bench's integrator uses too.
 OPTIONS = "reltol=1e-4"
 VOS_SHIFT = 0.2e-3
