@@ -77,10 +77,11 @@ def test_d_and_vin_held_through_each_phase_2():
 
 
 def test_deck_lines():
-    lines = bench.compare_deck("header.spice", "cells.spice", "integrator.spice", "env.inc", VDD).splitlines()
+    text = bench.compare_deck("header.spice", "cells.spice", "integrator.spice", "env.inc", VDD)
+    lines = text.splitlines()
     last_include = max(n for n, line in enumerate(lines) if line.startswith(".include"))
     assert lines.index(".option reltol=1e-4") > last_include
-    assert CLKGEN in lines and INTEGRATOR in lines
+    assert CLKGEN in text and INTEGRATOR in text
     assert "wrdata compare.txt v(clk) v(vout)" in lines
     assert not any(line.startswith("Vfine") for line in lines)
     stop = float(next(line for line in lines if line.startswith("tran ")).split()[2])
