@@ -68,7 +68,7 @@ signoff: layout
 
 # each block's benches at the crossings of the ranges, outside CI
 CROSSINGS_CONFIG := crossings/leotrim_crossings.toml
-CROSSINGS := ss_cold ff_hot_low ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot
+CROSSINGS := ss_cold ff_hot_low ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot sf_cold fs_hot
 CROSSINGS_BENCHES := ones settling ota_ac ota_loop comparator clkgen
 CROSSINGS_SCHEMATIC := ota_ac ota_loop ota_loop_wire
 CROSSINGS_LOCKED := tt ss_hot ff_cold ff_hot
