@@ -10,6 +10,13 @@
 
 .param tdecide=21n treset=11n
 
+* At the default trtol the long-L delay stages of the clock generator were integrated so coarsely
+* that p1 rose anywhere from 27.5 to 32.3 ns after clk from cycle to cycle at sf, 1.62 V, -40 C,
+* against 29.5 ns at a 0.2 ns step, so the latch often decided outside its window, and the swap
+* retiming latches flipped in long steps. At trtol=4 p1 stays within 0.7 ns of 29.5 ns, for about
+* 9 % more points.
+.option trtol=4
+
 * evaluation, breakpoints from 6 ns before p1 rises to 6.5 ns after
 * With the step free to grow between the windows, p1 rose up to 4.4 ns before its usual time in
 * some cycles (tt), so the window reaches well before it.
@@ -25,8 +32,8 @@ Vpace4 pace4 0 PULSE(0 1 {tclk0+1n+tdecide+4n} 1n 1n 0.5n {tper})
 Rpace4 pace4 0 1k
 
 * decision, a breakpoint every 0.25 ns from 2.5 ns before p1 rises to 1.25 ns after
-* The coarser set above let a step of about 1 ns span the regeneration at sf, 1.62 V, -40 C,
-* and the latch then kept its old state (4 wrong decisions in 273).
+* With the coarser set alone a step of about 1 ns could span the regeneration at sf, 1.62 V,
+* -40 C, where the latch then kept its old state.
 Vdense0 dense0 0 PULSE(0 1 {tclk0+1n+tdecide-2.5n} 0.25n 0.25n 0.25n {tper})
 Rdense0 dense0 0 1k
 Vdense1 dense1 0 PULSE(0 1 {tclk0+1n+tdecide-1.5n} 0.25n 0.25n 0.25n {tper})
@@ -35,6 +42,21 @@ Vdense2 dense2 0 PULSE(0 1 {tclk0+1n+tdecide-0.5n} 0.25n 0.25n 0.25n {tper})
 Rdense2 dense2 0 1k
 Vdense3 dense3 0 PULSE(0 1 {tclk0+1n+tdecide+0.5n} 0.25n 0.25n 0.25n {tper})
 Rdense3 dense3 0 1k
+
+* end of phase 2, a breakpoint every 0.5 ns from 15.5 ns before p1 rises to 6 ns before
+* The delayed phase 2 falls in this gap (4 to 15 ns before p1 rises, over the corners), and the
+* swap retiming latches take their state on that edge. A step of 1.4 ns across it once flipped
+* the master latch at sf, 1.62 V, -40 C, with swap held low.
+Vgap0 gap0 0 PULSE(0 1 {tclk0+1n+tdecide-15.5n} 0.5n 0.5n 0.5n {tper})
+Rgap0 gap0 0 1k
+Vgap1 gap1 0 PULSE(0 1 {tclk0+1n+tdecide-13.5n} 0.5n 0.5n 0.5n {tper})
+Rgap1 gap1 0 1k
+Vgap2 gap2 0 PULSE(0 1 {tclk0+1n+tdecide-11.5n} 0.5n 0.5n 0.5n {tper})
+Rgap2 gap2 0 1k
+Vgap3 gap3 0 PULSE(0 1 {tclk0+1n+tdecide-9.5n} 0.5n 0.5n 0.5n {tper})
+Rgap3 gap3 0 1k
+Vgap4 gap4 0 PULSE(0 1 {tclk0+1n+tdecide-7.5n} 0.5n 0.5n 0.5n {tper})
+Rgap4 gap4 0 1k
 
 * reset, breakpoints from 1.5 ns before p1 falls to 3.5 ns after
 Vreset0 reset0 0 PULSE(0 1 {tclk0+1n+tper/2+treset-1.5n} 1n 1n 0.5n {tper})
