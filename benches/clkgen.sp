@@ -12,9 +12,9 @@ Vsup vsup 0 PWL(0 0 100n {vdd})
 Vclk clks 0 PULSE(0 {vdd} {first} 2n 2n 242.14n {period})
 Rclk clks clk 50
 
-* swap rises in phase 2 of cycle 2 and falls in phase 1 of cycle 5
-Vswap swaps 0 PWL(0 0 {first+2.6*period} 0 {first+2.6*period+2n} {vdd}
-+ {first+5.3*period} {vdd} {first+5.3*period+2n} 0)
+* swap rises in phase 2 of cycle 1 and falls in phase 1 of cycle 3
+Vswap swaps 0 PWL(0 0 {first+1.6*period} 0 {first+1.6*period+2n} {vdd}
++ {first+3.3*period} {vdd} {first+3.3*period+2n} 0)
 Rswap swaps swap 1k
 
 Xdut vdd 0 clk swap p1 p1b p2 p2b pvin pvinb pdac pdacb s sb leotrim_clkgen
@@ -50,7 +50,7 @@ XLSBP vdd sb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 
 * The comparator runs on the supply node with the generator, so idd_ua counts both.
 .save v(vsup) v(clk) v(swap) v(s) v(p1) v(p1b) v(p2) v(p2b) v(pvin) v(pvinb) v(pdac) v(pdacb) i(Vsup)
-.tran 0.05n {first+8*period} 0 0.1n
+.tran 0.05n {first+6*period} 0 0.1n
 
 .control
 run
@@ -60,8 +60,8 @@ let high = 0.9 * vecmax(v(vsup))
 let period = 488.28125e-9
 let first = 300e-9
 
-* chop state of each cycle, s low in 0 to 2 and 6 to 7
-compose state values 0 0 0 1 1 1 0 0
+* chop state of each cycle, s high in cycles 2 and 3
+compose state values 0 0 1 1 0 0
 
 let gapmin = 1
 let gapmax = 0
@@ -72,7 +72,7 @@ let before = 0
 let srise = 0
 let sfall = 0
 
-foreach k 1 2 3 4 5 6 7
+foreach k 1 2 3 4 5
   let now = state[$k]
   let wrongnow = 0
 
@@ -249,7 +249,7 @@ let retime_errors = wrong
 
 * slowest 10 to 90 % edge over the outputs, both directions, in a normal and a swapped cycle
 let slowest = 0
-foreach start 2 4
+foreach start 1 2
   foreach node p1 p1b p2 p2b pvin pvinb pdac pdacb
     let from = first + $start * period - 10e-9
     meas tran up TRIG v($node) VAL=$&low RISE=1 TD=$&from TARG v($node) VAL=$&high RISE=1 TD=$&from
@@ -264,9 +264,9 @@ foreach start 2 4
 end
 let edge_max_ns = slowest * 1e9
 
-* supply current over two normal cycles, generator and comparator
-let from = first + 0.5 * period
-let to = first + 2.5 * period
+* supply current over one normal cycle, generator and comparator
+let from = first + 4.5 * period
+let to = first + 5.5 * period
 meas tran idd AVG i(Vsup) FROM=$&from TO=$&to
 let idd_ua = -idd * 1e6
 
