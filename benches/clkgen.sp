@@ -238,7 +238,7 @@ let lastbut = last - 1
 let later = level[1,$&last]
 let earlier = level[0,$&lastbut]
 let counted = time[1,$&last] gt from
-let moves = mean(abs(later - earlier) * counted) * length(later)
+let moves = floor(mean(abs(later - earlier) * counted) * length(later) + 0.5)
 let wrong = wrong + abs(moves - 2)
 
 let nonoverlap_ns = gapmin * 1e9

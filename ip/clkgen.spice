@@ -1,4 +1,4 @@
-* Two-phase non-overlapping clock generator
+* Two-phase non-overlapping clock generator, with the chop swap retimed and mapped onto S1 and S2
 
 .subckt leotrim_clkgen vdd vss clk swap p1 p1b p2 p2b pvin pvinb pdac pdacb s sb
 
@@ -55,33 +55,51 @@ XB22P late2 delay23 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 
 * swap retiming, master-slave on the falling edge of the delayed phase 2
 * Clocked on p2d, the phase 2 that S1 or S2 actually sees, so s moves only after both S3 and
-* S4 are open and both delayed phases are low, and neither mux below can glitch.
-XR1N swapb swap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input pin buffer
-XR1P swapb swap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pin buffer
-XR2N retimeb p2d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local clock
-XR2P retimeb p2d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local clock
-XR3N retime retimeb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local clock
-XR3P retime retimeb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local clock
-XR4N master retime swapb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master open in phase 2
-XR4P master retimeb swapb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master open in phase 2
-XR5N masterb master vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master latch
-XR5P masterb master vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master latch
-XR6N masterkeep masterb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master latch
-XR6P masterkeep masterb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master latch
-XR7N master retimeb masterkeep vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master hold
-XR7P master retime masterkeep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master hold
-XR8N slave retimeb masterb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slave open after p2d falls
-XR8P slave retime masterb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave open after p2d falls
-XR9N slaveb slave vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slave latch
-XR9P slaveb slave vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave latch
-XR10N slavekeep slaveb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slave latch
-XR10P slavekeep slaveb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave latch
-XR11N slave retime slavekeep vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slave hold
-XR11P slave retimeb slavekeep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave hold
-XR12N s slaveb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 gates, routed to the network
-XR12P s slaveb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 gates, routed to the network
-XR13N sb s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 14 gates, routed to the network
-XR13P sb s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 14 gates, routed to the network
+* S4 are open and both delayed phases are low, and neither mux below can glitch. The master
+* opens on retime, one inverter after the slave closes, so a swap in phase 1 cannot race through.
+* Both latches are gated NAND set-reset latches, so every held node is driven by a full gate.
+* Pass-gate and ratioed latches here flipped in transfer runs at tt, in a 1 to 3 ns step across
+* the p2d edge, where the modulator benches do not pace the step.
+XR1N retimeb p2d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local clock
+XR1P retimeb p2d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local clock
+XR2N retime retimeb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local clock
+XR2P retime retimeb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local clock
+
+* master, follows swap while p2d is high
+XRmastersetPA masterset retime vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ swap pin load
+XRmastersetPB masterset swap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ swap pin load
+XRmastersetNA masterset retime masterset1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ swap pin load
+XRmastersetNB masterset1 swap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ swap pin load
+XRmasterresetPA masterreset retime vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one latch input
+XRmasterresetPB masterreset masterset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one latch input
+XRmasterresetNA masterreset retime masterreset1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one latch input
+XRmasterresetNB masterreset1 masterset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one latch input
+XRmasterPA master masterset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two gate loads
+XRmasterPB master masterb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two gate loads
+XRmasterNA master masterset master1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two gate loads
+XRmasterNB master1 masterb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two gate loads
+XRmasterbPA masterb masterreset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two gate loads
+XRmasterbPB masterb master vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two gate loads
+XRmasterbNA masterb masterreset masterb1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two gate loads
+XRmasterbNB masterb1 master vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two gate loads
+
+* slave, follows the master while p2d is low, gives s and sb
+XRslavesetPA slaveset retimeb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one latch input
+XRslavesetPB slaveset master vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one latch input
+XRslavesetNA slaveset retimeb slaveset1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one latch input
+XRslavesetNB slaveset1 master vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one latch input
+XRslaveresetPA slavereset retimeb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one latch input
+XRslaveresetPB slavereset slaveset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one latch input
+XRslaveresetNA slavereset retimeb slavereset1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one latch input
+XRslaveresetNB slavereset1 slaveset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one latch input
+XRsPA s slaveset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 gates, routed to the network
+XRsPB s sb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 gates, routed to the network
+XRsNA s slaveset s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 gates, routed to the network
+XRsNB s1 sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 gates, routed to the network
+XRsbPA sb slavereset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 14 gates, routed to the network
+XRsbPB sb s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 14 gates, routed to the network
+XRsbNA sb slavereset sb1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 14 gates, routed to the network
+XRsbNB sb1 s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 14 gates, routed to the network
 
 * phase muxes, vin side gets the delayed phase 1 while s is low
 * Pass gates, because a mux input only changes while both delayed phases are low.
@@ -166,13 +184,14 @@ Cwvinlate vinlate vss 2f
 Cwdaclate daclate vss 2f
 Cwp1d p1d vss 3f
 Cwp2d p2d vss 3f
-Cwswapb swapb vss 1f
 Cwretime retime vss 2f
 Cwretimeb retimeb vss 2f
+Cwmasterset masterset vss 1f
+Cwmasterreset masterreset vss 1f
 Cwmaster master vss 1f
 Cwmasterb masterb vss 1f
-Cwslave slave vss 1f
-Cwslaveb slaveb vss 1f
+Cwslaveset slaveset vss 1f
+Cwslavereset slavereset vss 1f
 
 * wire loads, outputs routed about 100 um to the integrator switches
 Cwp1 p1 vss 10f
