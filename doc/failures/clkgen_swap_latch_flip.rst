@@ -24,6 +24,7 @@ Each latch is now a gated NAND set-reset latch, so every held node is driven by 
 and no node floats or fights a weak device across the edge. The master opens on a clock one
 inverter later than the one that closes the slave, so a swap that arrives in phase 1 cannot race
 through when p2d rises.
+
 With it both reruns kept s within 12 mV of ground through the cycles that had failed, the whole
 transfer run at tt gave no wrong decision in 819 (worst contradiction 6.9 mV), and the clkgen
 bench gave no retiming error at any of the five corners.
