@@ -43,20 +43,16 @@ Rdense2 dense2 0 1k
 Vdense3 dense3 0 PULSE(0 1 {tclk0+1n+tdecide+0.5n} 0.25n 0.25n 0.25n {tper})
 Rdense3 dense3 0 1k
 
-* end of phase 2, a breakpoint every 0.5 ns from 15.5 ns before p1 rises to 6 ns before
-* The delayed phase 2 falls in this gap (4 to 15 ns before p1 rises, over the corners), and the
-* swap retiming latches take their state on that edge. A step of 1.4 ns across it once flipped
-* the master latch at sf, 1.62 V, -40 C, with swap held low.
-Vgap0 gap0 0 PULSE(0 1 {tclk0+1n+tdecide-15.5n} 0.5n 0.5n 0.5n {tper})
+* end of phase 2, a breakpoint every 0.5 ns from 11.5 ns before p1 rises to 6 ns before
+* The delayed phase 2 falls here (7.7 ns before p1 at tt, 9.9 ns at ss_cold), and the swap
+* retiming latches take their state on that edge. A step of 1.4 ns across it once flipped the
+* master latch at sf, 1.62 V, -40 C, with swap held low.
+Vgap0 gap0 0 PULSE(0 1 {tclk0+1n+tdecide-11.5n} 0.5n 0.5n 0.5n {tper})
 Rgap0 gap0 0 1k
-Vgap1 gap1 0 PULSE(0 1 {tclk0+1n+tdecide-13.5n} 0.5n 0.5n 0.5n {tper})
+Vgap1 gap1 0 PULSE(0 1 {tclk0+1n+tdecide-9.5n} 0.5n 0.5n 0.5n {tper})
 Rgap1 gap1 0 1k
-Vgap2 gap2 0 PULSE(0 1 {tclk0+1n+tdecide-11.5n} 0.5n 0.5n 0.5n {tper})
+Vgap2 gap2 0 PULSE(0 1 {tclk0+1n+tdecide-7.5n} 0.5n 0.5n 0.5n {tper})
 Rgap2 gap2 0 1k
-Vgap3 gap3 0 PULSE(0 1 {tclk0+1n+tdecide-9.5n} 0.5n 0.5n 0.5n {tper})
-Rgap3 gap3 0 1k
-Vgap4 gap4 0 PULSE(0 1 {tclk0+1n+tdecide-7.5n} 0.5n 0.5n 0.5n {tper})
-Rgap4 gap4 0 1k
 
 * reset, breakpoints from 1.5 ns before p1 falls to 3.5 ns after
 Vreset0 reset0 0 PULSE(0 1 {tclk0+1n+tper/2+treset-1.5n} 1n 1n 0.5n {tper})
