@@ -12,9 +12,8 @@
 
 * At the default trtol the long-L delay stages of the clock generator were integrated so coarsely
 * that p1 rose anywhere from 27.5 to 32.3 ns after clk from cycle to cycle at sf, 1.62 V, -40 C,
-* against 29.5 ns at a 0.2 ns step, so the latch often decided outside its window, and the swap
-* retiming latches flipped in long steps. At trtol=4 p1 stays within 0.7 ns of 29.5 ns, for about
-* 9 % more points.
+* against 29.5 ns at a 0.2 ns step, so the latch often decided outside its dense window below.
+* At trtol=4 p1 stayed within 0.7 ns of 29.5 ns in a short run, for about 9 % more points.
 .option trtol=4
 
 * evaluation, breakpoints from 6 ns before p1 rises to 6.5 ns after
@@ -42,17 +41,6 @@ Vdense2 dense2 0 PULSE(0 1 {tclk0+1n+tdecide-0.5n} 0.25n 0.25n 0.25n {tper})
 Rdense2 dense2 0 1k
 Vdense3 dense3 0 PULSE(0 1 {tclk0+1n+tdecide+0.5n} 0.25n 0.25n 0.25n {tper})
 Rdense3 dense3 0 1k
-
-* end of phase 2, a breakpoint every 0.5 ns from 11.5 ns before p1 rises to 6 ns before
-* The delayed phase 2 falls here (7.7 ns before p1 at tt, 9.9 ns at ss_cold), and the swap
-* retiming latches take their state on that edge. A step of 1.4 ns across it once flipped the
-* master latch at sf, 1.62 V, -40 C, with swap held low.
-Vgap0 gap0 0 PULSE(0 1 {tclk0+1n+tdecide-11.5n} 0.5n 0.5n 0.5n {tper})
-Rgap0 gap0 0 1k
-Vgap1 gap1 0 PULSE(0 1 {tclk0+1n+tdecide-9.5n} 0.5n 0.5n 0.5n {tper})
-Rgap1 gap1 0 1k
-Vgap2 gap2 0 PULSE(0 1 {tclk0+1n+tdecide-7.5n} 0.5n 0.5n 0.5n {tper})
-Rgap2 gap2 0 1k
 
 * reset, breakpoints from 1.5 ns before p1 falls to 3.5 ns after
 Vreset0 reset0 0 PULSE(0 1 {tclk0+1n+tper/2+treset-1.5n} 1n 1n 0.5n {tper})
