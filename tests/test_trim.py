@@ -25,8 +25,9 @@ def offsets(base, drift, step, dnl=None):
 
 
 def figures(dc_trim, sweeps, terms):
-    code = trim.kept_code(dc_trim, SWITCH_TEMPS, terms, 27)
-    return trim.trim_figures(dc_trim, sweeps[code], SWITCH_TEMPS, terms, 27)
+    switch = trim.switch_at(SWITCH_TEMPS, terms, 27)
+    code = trim.kept_code(dc_trim, switch)
+    return trim.trim_figures(dc_trim, switch, code, {1.8: sweeps[code]}, {1.8: terms}, 1.8, 27)
 
 
 # codes and search
@@ -94,7 +95,59 @@ def test_missing_code_fails():
     dc_trim, sweeps = offsets(1e-3, 0, 0.267e-3)
     del dc_trim[7]
     with pytest.raises(ValueError):
-        trim.kept_code(dc_trim, SWITCH_TEMPS, (0, 0, 0), 27)
+        trim.kept_code(dc_trim, 0)
+
+
+# supply range
+
+def supply_case(order):
+    """Code 9 kept at 1.8 V; worst at 125 C and 1.98 V, with the supply ends listed in the given order."""
+    dc_trim, sweeps = offsets(2.1e-3, 2e-6, 0.267e-3)
+    temps, at_trim = sweeps[9]
+    sweep = {1.8: (temps, at_trim), 1.62: (temps, at_trim - 0.05e-3), 1.98: (temps, at_trim + 0.02e-3)}
+    terms = {1.8: (0.2e-3, 0.3e-3, 0.5e-3), 1.62: (0.35e-3, 0.45e-3, 0.6e-3), 1.98: (0.05e-3, 0.15e-3, 0.5e-3)}
+    return (dc_trim, 0.3e-3, 9, {vdd: sweep[vdd] for vdd in order}, {vdd: terms[vdd] for vdd in reversed(order)},
+            1.8, 27)
+
+
+@pytest.mark.parametrize("order", [(1.8, 1.62, 1.98), (1.98, 1.62, 1.8)])
+def test_worst_over_supplies_and_temperatures(order):
+    result = trim.trim_figures(*supply_case(order))
+    # each worst at 125 C: 0.393 mV at 1.8 V, less 0.05 plus 0.1 at 1.62 V, plus 0.02 at 1.98 V
+    assert result["offset_trimmed_1v80_mv"] == pytest.approx(0.393)
+    assert result["offset_trimmed_1v62_mv"] == pytest.approx(0.443)
+    assert result["offset_trimmed_1v98_mv"] == pytest.approx(0.413)
+    assert result["offset_trimmed_mv"] == pytest.approx(0.443)
+    assert result["offset_at_trim_mv"] == pytest.approx(-0.003)
+    assert result["drift_mv"] == pytest.approx(0.396)
+    assert result["switch_offset_1v62_mv"] == pytest.approx(0.45)
+    assert result["switch_offset_1v98_mv"] == pytest.approx(0.15)
+    assert result["code"] == 9
+
+
+def test_worst_supply_end_at_low_and_cold():
+    dc_trim, switch, code, sweeps, terms, vdd, temp = supply_case((1.8, 1.62, 1.98))
+    temps, offsets_low = sweeps[1.62]
+    # 1.62 V now 0.6 mV low at -40 C only
+    sweeps[1.62] = (temps, offsets_low - 0.6e-3 * (temps == -40))
+    result = trim.trim_figures(dc_trim, switch, code, sweeps, terms, vdd, temp)
+    total = offsets_low[0] - 0.6e-3 + 0.35e-3
+    assert result["offset_trimmed_1v62_mv"] == pytest.approx(abs(total) * 1e3)
+    assert result["offset_trimmed_mv"] == pytest.approx(abs(total) * 1e3)
+
+
+def test_supplies_must_match():
+    dc_trim, switch, code, sweeps, terms, vdd, temp = supply_case((1.8, 1.62, 1.98))
+    del terms[1.98]
+    with pytest.raises(ValueError):
+        trim.trim_figures(dc_trim, switch, code, sweeps, terms, vdd, temp)
+
+
+def test_supplies_start_at_the_trim_supply():
+    assert trim.supplies(1.8) == (1.8, 1.62, 1.98)
+    assert trim.supplies(1.62) == (1.62, 1.98)
+    assert trim.supply_name(1.62) == "1v62"
+    assert trim.supply_name(1.8) == "1v80"
 
 
 # capacitor ratio
@@ -132,30 +185,55 @@ VDD = 1.8
 WARMUP = 6
 
 
-def integrator_wave(offset, ota, ratio, cycles=26):
-    """Phase 1 in the first half of each period from the clock start; vout moves in phase 2 by
-    ratio*(0.9 - vdac + offset). A glitch on p1 during the supply ramp must not count as a cycle.
+def record(drifts, otas, ratio, supplies, states=None, cycles=None, settle=()):
+    """Made-up integrator record: per cycle drift (offset in volts), OTA share, supply and chop state.
+
+    Phase 1 is in the first half of each period from the clock start, and vout moves in phase 2 by
+    ratio*(0.9 - vdac + drift), with D alternating from 1. Cycles listed in settle carry a drift of
+    20 mV, which no fit may see. A glitch on p1 during the supply ramp must not count as a cycle.
     """
-    p1 = [(0, 0), (1.0e-6, 0), (1.01e-6, VDD), (1.1e-6, VDD), (1.11e-6, 0)]
-    vout, summing, level = [(0, 0.9)], [(0, 0)], 0.9
+    cycles = cycles or len(drifts)
+    states = states or [False] * cycles
+    p1 = [(0, 0), (1.0e-6, 0), (1.01e-6, supplies[0]), (1.1e-6, supplies[0]), (1.11e-6, 0)]
+    vout, summing, supply, state, level = [(0, 0.9)], [(0, 0)], [(0, supplies[0])], [(0, 0)], 0.9
     for k in range(cycles):
         start = trim.CLOCK_START + k * PERIOD
         fall = start + PERIOD / 2 - 5e-9
-        p1 += [(start + 5e-9, 0), (start + 6e-9, VDD), (fall - 0.5e-9, VDD), (fall + 0.5e-9, 0)]
+        vdd = supplies[k]
+        p1 += [(start + 5e-9, 0), (start + 6e-9, vdd), (fall - 0.5e-9, vdd), (fall + 0.5e-9, 0)]
+        supply += [(start + 1e-9, vdd), (start + PERIOD - 1e-9, vdd)]
+        state += [(start + 1e-9, vdd * states[k]), (start + PERIOD - 1e-9, vdd * states[k])]
         # a growing kick just after phase 1 ends must not reach the sample
         kick = (k + 1) * 1e-3
         vout += [(start + 10e-9, level), (fall, level), (fall + 1e-9, level + kick), (fall + 6e-9, level + kick),
                  (fall + 7e-9, level)]
-        summing += [(start + 10e-9, 20e-3), (fall - 45e-9, 5e-3), (fall - 44e-9, ota), (fall, ota),
+        summing += [(start + 10e-9, 20e-3), (fall - 45e-9, 5e-3), (fall - 44e-9, otas[k]), (fall, otas[k]),
                     (fall + 2e-9, -30e-3)]
-        # warm-up cycles carry a different drift
-        drift = offset if k >= WARMUP else 20e-3
+        drift = 20e-3 if k in settle else drifts[k]
         level += ratio * (0.9 - (1.3 if k % 2 == 0 else 0.5) + drift)
         vout.append((start + PERIOD - 20e-9, level))
-    corners = [np.array(points) for points in (p1, vout, summing)]
+    corners = [np.array(points) for points in (p1, vout, summing, supply, state)]
     time = np.unique(np.concatenate([points[:, 0] for points in corners]))
     columns = [np.interp(time, points[:, 0], points[:, 1]) for points in corners]
-    return {"time": time, "v(p1)": columns[0], "v(vout)": columns[1], "vg_offset": columns[2]}
+    return {"time": time, "v(p1)": columns[0], "v(vout)": columns[1], "vg_offset": columns[2], "v(vdd)": columns[3],
+            "v(s)": columns[4]}
+
+
+def integrator_wave(offset, ota, ratio, cycles=26):
+    wave = record([offset] * cycles, [ota] * cycles, ratio, [VDD] * cycles, settle=range(WARMUP))
+    return {name: wave[name] for name in ("time", "v(p1)", "v(vout)", "vg_offset")}
+
+
+def segment_wave(segments, drifts, otas, ratio, shift=5, supplies=None, states=None):
+    """Record of a run through segments, each with its own drift and OTA share."""
+    levels, planned, counted = trim.cycle_plan(shift, segments)
+    owner = [0] * len(levels)
+    for n, (first, stop) in enumerate(counted):
+        for k in range(first, stop):
+            owner[k] = n
+    settle = [k for k in range(len(levels)) if not any(first <= k < stop for first, stop in counted)]
+    return record([drifts[owner[k]] for k in range(len(levels))], [otas[owner[k]] for k in range(len(levels))],
+                  ratio, supplies or levels, states or planned, settle=settle), counted
 
 
 @pytest.mark.parametrize("ratio", [0.5, 0.25])
@@ -188,10 +266,26 @@ def test_dc_decks():
     assert [line for line in block.splitlines() if line.startswith("alter")] == [
         "alter vt4 dc = 1.8", "alter vt3 dc = 0", "alter vt2 dc = 1.8", "alter vt1 dc = 0", "alter vt0 dc = 1.8"]
 
-    lines = trim.dc_sweep_deck("header.spice", "cells.spice", "env.inc", 1.62, 6).splitlines()
-    assert [line for line in lines if line.startswith("alter")] == [
+    lines = trim.dc_sweep_deck("header.spice", "cells.spice", "env.inc", (1.62,), 6).splitlines()
+    alters = [line for line in lines if line.startswith("alter")]
+    assert alters[:5] == [
         "alter vt4 dc = 0", "alter vt3 dc = 0", "alter vt2 dc = 1.62", "alter vt1 dc = 1.62", "alter vt0 dc = 0"]
     assert lines.index("op") < lines.index("dc temp -40 125 5")
+
+
+def test_dc_sweep_steps_through_the_supplies_and_returns():
+    text = trim.dc_sweep_deck("header.spice", "cells.spice", "env.inc", (1.8, 1.62, 1.98), -3)
+    lines = text.splitlines()
+    assert [line for line in lines if line.startswith("alterparam")] == [
+        "alterparam vdd = 1.62", "alterparam vdd = 1.98", "alterparam vdd = 1.8"]
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == [
+        "dc_check.txt", "dc_sweep_1v80.txt", "dc_sweep_1v62.txt", "dc_sweep_1v98.txt", "dc_return.txt"]
+    # the trim pins follow each supply, since reset restores them
+    for part, vdd in zip(text.split("reset")[1:], (1.62, 1.98, 1.8)):
+        assert [line for line in part.splitlines() if line.startswith("alter ")][:5] == [
+            f"alter vt4 dc = {vdd:g}", "alter vt3 dc = 0", "alter vt2 dc = 0", f"alter vt1 dc = {vdd:g}",
+            f"alter vt0 dc = {vdd:g}"]
+    assert all("v(vdd)" in line for line in lines if line.startswith("wrdata"))
 
 
 def pwl(line):
@@ -293,7 +387,112 @@ def test_integrator_deck_sets_its_temperature():
     last_include = max(n for n, line in enumerate(lines) if line.startswith(".include"))
     assert lines.index(".temp -40") > last_include
     assert any(line.startswith("tran ") for line in lines)
-    assert "Vsup vsup 0 PWL(0 0 2u {vdd})" in lines
+    assert "Vsup vsup 0 PWL(0 0 2e-06 1.8)" in lines
+
+
+SUPPLY_RUN = [trim.Segment(1.8), trim.Segment(1.62, 4), trim.Segment(1.98, 4)]
+
+
+def test_cycle_plan():
+    levels, states, counted = trim.cycle_plan(5, SUPPLY_RUN)
+    assert counted == [(3, 9), (11, 15), (17, 21)]
+    assert levels == [1.8] * 9 + [1.62] * 6 + [1.98] * 6
+    assert not any(states)
+    levels, states, counted = trim.cycle_plan(0, [trim.Segment(1.8, 6), trim.Segment(1.8, 6, swapped=True)])
+    assert counted == [(2, 8), (10, 16)]
+    assert states == [False] * 8 + [True] * 8
+
+
+def deck_sources(deck):
+    return {line.split()[0]: pwl(line) for line in deck.splitlines() if "PWL(" in line}
+
+
+def test_sources_follow_the_supply():
+    deck = trim.integrator_deck("h", "n", "i", "e", 1.8, 27, 5, "w.txt", SUPPLY_RUN, code=-9)
+    sources = deck_sources(deck)
+    levels, _, counted = trim.cycle_plan(5, SUPPLY_RUN)
+    bits = trim.d_sequence(5, len(levels))
+    for k, vdd in enumerate(levels):
+        start = trim.CLOCK_START + k * PERIOD
+        phase_1 = start + np.linspace(5e-9, PERIOD / 2 - 5e-9, 20)
+        phase_2 = start + np.linspace(PERIOD / 2 + 5e-9, PERIOD - 5e-9, 20)
+        assert np.all(np.interp(phase_1, *sources["Vclk"]) == pytest.approx(vdd))
+        assert np.all(np.interp(phase_2, *sources["Vclk"]) == 0)
+        # the supply steps in the phase 2 before a segment, and is steady through every other cycle
+        after = levels[k + 1] if k + 1 < len(levels) else vdd
+        assert np.all(np.interp(phase_1, *sources["Vsup"]) == pytest.approx(vdd))
+        if after == vdd:
+            assert np.all(np.interp(phase_2, *sources["Vsup"]) == pytest.approx(vdd))
+        hold = start + np.linspace(PERIOD / 2 - 10e-9, PERIOD + 10e-9, 50)
+        expected = np.where(hold < trim.supply_change(k + 1), vdd, after) if after != vdd else np.full(50, vdd)
+        inside = np.abs(hold - trim.supply_change(k + 1)) > 2 * trim.SUPPLY_EDGE
+        assert np.allclose(np.interp(hold, *sources["Vd"])[inside], (expected * bits[k])[inside])
+        assert np.allclose(np.interp(hold, *sources["Vdb"])[inside], (expected * (1 - bits[k]))[inside])
+    assert np.interp(1e-6, *sources["Vsup"]) == pytest.approx(0.9)
+    assert np.interp(trim.CLOCK_START - 10e-9, *sources["Vdb"]) == 1.8
+    # the kept code goes on the trim pins
+    assert [line for line in deck.splitlines() if line.startswith("alter")] == [
+        "alter vt4 dc = 1.8", "alter vt3 dc = 1.8", "alter vt2 dc = 0", "alter vt1 dc = 0", "alter vt0 dc = 1.8"]
+    assert "v(vdd)" in next(line for line in deck.splitlines() if line.startswith("wrdata"))
+
+
+# records of runs through several supplies
+
+@pytest.mark.parametrize("ratio", [0.5, 0.25])
+def test_segment_offsets(ratio):
+    wave, counted = segment_wave(SUPPLY_RUN, (-0.3e-3, -0.1e-3, -0.5e-3), (0.2e-3, 0.25e-3, 0.15e-3), ratio)
+    results = trim.segment_offsets(wave, ratio, SUPPLY_RUN, counted)
+    assert [total for total, _, _ in results] == pytest.approx([-0.3e-3, -0.1e-3, -0.5e-3], abs=1e-9)
+    assert [ota for _, ota, _ in results] == pytest.approx([0.2e-3, 0.25e-3, 0.15e-3], abs=1e-9)
+    assert [len(held) for _, _, held in results] == [6, 4, 4]
+
+
+def test_run_at_the_wrong_supply_fails():
+    levels, _, counted = trim.cycle_plan(5, SUPPLY_RUN)
+    # the 1.98 V segment left at 1.8 V
+    wrong = [1.8 if vdd == 1.98 else vdd for vdd in levels]
+    wave, counted = segment_wave(SUPPLY_RUN, (0, 0, 0), (0, 0, 0), 0.5, supplies=wrong)
+    with pytest.raises(trim.SimulationError, match="1.98"):
+        trim.segment_offsets(wave, 0.5, SUPPLY_RUN, counted)
+    # and a run stuck at 1.62 V throughout
+    wave, counted = segment_wave(SUPPLY_RUN, (0, 0, 0), (0, 0, 0), 0.5, supplies=[1.62] * len(levels))
+    with pytest.raises(trim.SimulationError):
+        trim.segment_offsets(wave, 0.5, SUPPLY_RUN, counted)
+
+
+def test_short_record_fails():
+    wave, counted = segment_wave(SUPPLY_RUN, (0, 0, 0), (0, 0, 0), 0.5)
+    cut = wave["time"] < trim.CLOCK_START + (counted[-1][1] - 1) * PERIOD
+    with pytest.raises(WaveError):
+        trim.segment_offsets({name: values[cut] for name, values in wave.items()}, 0.5, SUPPLY_RUN, counted)
+
+
+def write_record(path, wave, columns):
+    lines = [" ".join(columns)] + [" ".join(f"{wave[name][n]:.12e}" for name in columns) for n in range(len(wave["time"]))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_garbled_record_fails(tmp_path):
+    wave, counted = segment_wave(SUPPLY_RUN, (0, 0, 0), (0, 0, 0), 0.5)
+    columns = ["time", "v(p1)", "v(vout)", "vg_offset", "v(vdd)"]
+    write_record(tmp_path / "good.txt", wave, columns)
+    good = trim.load(tmp_path / "good.txt", columns[1:])
+    assert len(trim.segment_offsets(good, 0.5, SUPPLY_RUN, counted)) == 3
+    lines = (tmp_path / "good.txt").read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    (tmp_path / "garbled.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveError):
+        trim.load(tmp_path / "garbled.txt", columns[1:])
+    with pytest.raises(WaveError):
+        trim.load(tmp_path / "good.txt", columns[1:] + ["v(s)"])
+
+
+def test_check_supply():
+    trim.check_supply(np.array([1.6199, 1.6201]), 1.62, "dc")
+    with pytest.raises(trim.SimulationError):
+        trim.check_supply(np.array([1.62, 1.8]), 1.62, "dc")
+    with pytest.raises(trim.SimulationError):
+        trim.check_supply(1.8, 1.98, "dc")
 
 
 # runs that must fail
@@ -301,6 +500,7 @@ def test_integrator_deck_sets_its_temperature():
 def fake_project(tmp_path, ngspice):
     (tmp_path / "ip").mkdir()
     (tmp_path / "ip" / "integrator.spice").write_text(INTEGRATOR)
+    (tmp_path / "ip" / "network.spice").write_text(INTEGRATOR)
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "env.inc").write_text("* env\n")
     (tmp_path / "work").mkdir()
@@ -325,6 +525,21 @@ def test_failed_simulation_fails(tmp_path, ngspice):
     done = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, env=environment, capture_output=True, text=True)
     assert done.returncode != 0
     assert done.stdout == ""
+    assert len(done.stderr.strip().splitlines()) == 1
+
+
+def test_integrator_run_at_the_wrong_supply_fails(tmp_path):
+    # a well-formed record of the first run, but at 1.62 V where 1.8 V was meant
+    cycles = trim.warmup_cycles(trim.FIRST_SHIFT) + trim.COUNTED_CYCLES
+    wave = record([0.0] * cycles, [0.0] * cycles, 0.5, [1.62] * cycles)
+    write_record(tmp_path / "record.txt", wave, ["time", "v(p1)", "v(vout)", "vg_offset", "v(vdd)"])
+    ngspice = (f"cp {tmp_path / 'record.txt'} \"${{2%.sp}}.txt\"\n"
+               "echo 'Doing analysis at TEMP = 27.000000 and TNOM = 27.000000'\nexit 0\n")
+    environment = fake_project(tmp_path, ngspice)
+    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "1.62" in done.stderr and "not 1.8 V" in done.stderr
     assert len(done.stderr.strip().splitlines()) == 1
 
 

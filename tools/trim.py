@@ -1,17 +1,19 @@
 #!/usr/bin/env python3
 """Offset trim search for one mismatch sample, run by signoff as the trim bench.
 
-The clocked integrator gives the switch term (the modulator's offset less the OTA's own) at -40,
-27 and 125 C. A DC run then takes the OTA's offset at every code at the corner's temperature, the
-code with the least total offset is kept, and a second DC run sweeps that code over temperature.
-Both DC runs hold the same netlist and seed, so they draw the same mismatch sample, and we check
-that by repeating the kept code's operating point.
+The clocked integrator gives the switch term (the modulator's offset less the OTA's own) at the
+trim temperature, and a DC run the OTA's offset at every code, so the code with the least total is
+kept. The kept code is then run on the clocked integrator at -40, 27 and 125 C, each run stepping
+through the supplies, and its DC offset is swept over temperature at each supply. Every run holds
+the same netlist and seed, so they draw the same mismatch sample, and we check that by repeating
+the kept code's operating point.
 """
 
 import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +25,7 @@ CODES = range(-15, 16)
 LSB = 4e-3 / 15
 SWEEP = (-40, 125, 5)
 SWITCH_TEMPS = (-40, 27, 125)
+SUPPLY_ENDS = (1.62, 1.98)
 SAME_SAMPLE = 2e-6
 
 PERIOD = 1 / 2.048e6
@@ -30,7 +33,11 @@ EDGE = 2e-9
 CLOCK_START = 3e-6
 MIN_WARMUP_CYCLES = 2
 COUNTED_CYCLES = 6
+END_COUNTED_CYCLES = 4
+RECOVERY_CYCLES = 2
 HOLD_WINDOW = 40e-9
+SUPPLY_EDGE = 20e-9
+SUPPLY_TOLERANCE = 10e-3
 
 VOUT_CENTRE = 0.9
 CENTRE_BAND = (0.6, 1.2)
@@ -56,6 +63,14 @@ class SimulationError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class Segment:
+    """Cycles of one integrator run at one supply and chop state, of which the last counted are fitted."""
+    vdd: float
+    counted: int = COUNTED_CYCLES
+    swapped: bool = False
+
+
 # Search and figures
 
 def code_bits(code):
@@ -66,6 +81,10 @@ def code_bits(code):
 
 def code_name(code):
     return f"{'m' if code < 0 else 'p'}{abs(code):02d}"
+
+
+def supply_name(vdd):
+    return f"{vdd:.2f}".replace(".", "v")
 
 
 def capacitor_ratio(netlist):
@@ -95,36 +114,51 @@ def pick_code(totals):
     return min(totals, key=lambda code: (abs(totals[code]), abs(code), code))
 
 
-def kept_code(dc_trim, switch_temps, switch_terms, trim_temp):
+def kept_code(dc_trim, switch):
     missing = [code for code in CODES if code not in dc_trim]
     if missing:
         raise ValueError(f"no DC offset for codes {missing}")
-    switch = switch_at(switch_temps, switch_terms, trim_temp)
     return pick_code({code: dc_trim[code] + switch for code in CODES})
 
 
-def trim_figures(dc_trim, sweep, switch_temps, switch_terms, trim_temp):
+def supplies(trim_vdd):
+    """The trim supply first, then the ends of the supply range."""
+    return (trim_vdd,) + tuple(vdd for vdd in SUPPLY_ENDS if abs(vdd - trim_vdd) > 1e-6)
+
+
+def trim_figures(dc_trim, switch, code, sweeps, terms, trim_vdd, trim_temp):
     """Figures in mV (and LSB) from offsets in volts.
 
-    dc_trim holds the OTA's DC offset per code at the trim temperature, and sweep the pair
-    (temperatures, offsets) of the kept code. The switch term is given at switch_temps.
+    dc_trim holds the OTA's DC offset per code at the trim point and switch the switch term that
+    chose the code. sweeps maps each supply to the pair (temperatures, OTA offsets) of the kept
+    code, and terms maps each supply to the kept code's switch terms at SWITCH_TEMPS.
     """
-    code = kept_code(dc_trim, switch_temps, switch_terms, trim_temp)
-    switch = switch_at(switch_temps, switch_terms, trim_temp)
-    at_trim = dc_trim[code] + switch
-    totals = [offset + switch_at(switch_temps, switch_terms, temp) for temp, offset in zip(*sweep)]
+    if set(sweeps) != set(terms) or trim_vdd not in sweeps:
+        raise ValueError(f"DC sweeps at {sorted(sweeps)} V and switch terms at {sorted(terms)} V do not match")
+    at_trim = dc_trim[code] + switch_at(SWITCH_TEMPS, terms[trim_vdd], trim_temp)
+    totals = {vdd: np.array([offset + switch_at(SWITCH_TEMPS, terms[vdd], temp) for temp, offset in zip(*sweep)])
+              for vdd, sweep in sweeps.items()}
+    worst = {vdd: float(np.max(np.abs(total))) for vdd, total in totals.items()}
+    worst[trim_vdd] = max(worst[trim_vdd], abs(at_trim))
     steps = [abs(dc_trim[c + 1] - dc_trim[c]) for c in CODES[:-1]]
-    return {
+    figures = {
         "offset_untrimmed_mv": (dc_trim[0] + switch) * 1e3,
-        "offset_trimmed_mv": max([abs(total) for total in totals] + [abs(at_trim)]) * 1e3,
+        "offset_trimmed_mv": max(worst.values()) * 1e3,
         "offset_at_trim_mv": at_trim * 1e3,
-        "drift_mv": max(abs(total - at_trim) for total in totals) * 1e3,
+        "drift_mv": float(np.max(np.abs(totals[trim_vdd] - at_trim))) * 1e3,
         "code": code,
         "switch_offset_mv": switch * 1e3,
         "step_max_lsb": max(steps) / LSB,
         "span_mv": (dc_trim[15] - dc_trim[-15]) / 2 * 1e3,
     }
+    for vdd in sorted(sweeps):
+        figures[f"offset_trimmed_{supply_name(vdd)}_mv"] = worst[vdd] * 1e3
+    for vdd in sorted(sweeps):
+        figures[f"switch_offset_{supply_name(vdd)}_mv"] = switch_at(SWITCH_TEMPS, terms[vdd], trim_temp) * 1e3
+    return figures
 
+
+# Integrator runs
 
 def preamble_cycles(shift):
     return abs(shift // 2)
@@ -136,21 +170,44 @@ def d_sequence(shift, cycles):
     Each step is g * 0.4 V. A preamble cycle moves vout by two steps, up with D = 0 and down with
     D = 1, and an odd step is taken by starting the alternation with D = 0 in place of 1. D is low
     before the clock starts, so the state that the supply ramp leaves does not depend on shift.
+    The swapped state inverts the DAC select and the sign of vin, so a given D steps vout the same
+    way in both states.
     """
     first = 1 - shift % 2
     bits = [int(shift < 0)] * preamble_cycles(shift) + [(first + k) % 2 for k in range(cycles)]
     return bits[:cycles]
 
 
-def vin_sequence(shift, cycles):
-    """vin for each cycle: the far DAC level in the preamble, which doubles its step, then VIN."""
-    far = DAC_LEVELS[1] if shift > 0 else DAC_LEVELS[0]
-    return [far if k < preamble_cycles(shift) else VIN for k in range(cycles)]
+def vin_sequence(shift, cycles, swapped=False):
+    """vin for each cycle: a DAC level in the preamble that doubles its step, then VIN.
+
+    In the normal state that is the far level from the one D selects. In the swapped state vin is
+    integrated with the sign reversed against the inverted select, so the far level gives no step
+    and the near one doubles it.
+    """
+    up = shift > 0
+    level = DAC_LEVELS[0 if up == swapped else 1]
+    return [level if k < preamble_cycles(shift) else VIN for k in range(cycles)]
 
 
 def warmup_cycles(shift):
     """Warm-up that holds the preamble and one alternating cycle after it, and at least two cycles."""
     return max(MIN_WARMUP_CYCLES, preamble_cycles(shift) + 1)
+
+
+def cycle_plan(shift, segments):
+    """Per cycle supply and chop state, and the (first, stop) cycles counted in each segment.
+
+    The first segment starts with the preamble's warm-up and each later one with RECOVERY_CYCLES.
+    """
+    levels, states, counted = [], [], []
+    for n, segment in enumerate(segments):
+        settle = warmup_cycles(shift) if n == 0 else RECOVERY_CYCLES
+        first = len(levels) + settle
+        levels += [segment.vdd] * (settle + segment.counted)
+        states += [segment.swapped] * (settle + segment.counted)
+        counted.append((first, len(levels)))
+    return levels, states, counted
 
 
 def next_shift(shift, held, ratio):
@@ -161,27 +218,60 @@ def next_shift(shift, held, ratio):
     return max(-MAX_SHIFT, min(MAX_SHIFT, shift + int(round((VOUT_CENTRE - float(np.mean(held))) / step))))
 
 
-def integrator_offsets(wave, vdd, ratio, warmup, count=COUNTED_CYCLES):
-    """(modulator offset, OTA share, vout samples) in volts from the integrator run with D alternating.
-
-    vout is fitted as a + b*k + c*(-1)^k over the counted cycles. Two cycles add 2*g*offset,
-    so the offset is b/g. The OTA's share is v(vg) - v(ref06) at the end of each phase 1.
-    """
-    time, phase, vout, summing = wave["time"], wave["v(p1)"], wave["v(vout)"], wave["vg_offset"]
-    falls = crossings(time, phase, vdd / 2, -1)
+def phase_1_ends(wave, needed):
+    time = wave["time"]
+    falls = crossings(time, wave["v(p1)"] - wave["v(vdd)"] / 2, 0, -1)
     falls = falls[falls > CLOCK_START]
-    if len(falls) < warmup + count:
-        raise WaveError(f"{len(falls)} phase 1 ends, {warmup + count} needed")
-    falls = falls[warmup:warmup + count]
+    if len(falls) < needed:
+        raise WaveError(f"{len(falls)} phase 1 ends, {needed} needed")
+    return falls
+
+
+def fitted_offsets(wave, ratio, falls):
+    """(modulator offset, OTA share, vout samples) in volts over the phase 1 ends falls.
+
+    With D alternating, vout is fitted as a + b*k + c*(-1)^k. Each cycle adds g*offset, so the
+    offset is b/g. The OTA's share is v(vg) - v(ref06) at the end of each phase 1.
+    """
+    time, vout, summing = wave["time"], wave["v(vout)"], wave["vg_offset"]
     if falls[0] - HOLD_WINDOW < time[0]:
         raise WaveError("the first counted phase 1 starts before the record")
-
+    count = len(falls)
     held = value_at(time, vout, falls - 1e-9)
     cycle = np.arange(count)
     basis = np.column_stack((np.ones(count), cycle, (-1.0) ** cycle))
     slope = np.linalg.lstsq(basis, held, rcond=None)[0][1]
     ota = np.mean([mean_between(time, summing, fall - HOLD_WINDOW, fall) for fall in falls])
     return slope / ratio, ota, held
+
+
+def integrator_offsets(wave, vdd, ratio, warmup, count=COUNTED_CYCLES):
+    """(modulator offset, OTA share, vout samples) of a run at one supply, after warmup cycles."""
+    if "v(vdd)" not in wave:
+        wave = dict(wave, **{"v(vdd)": np.full_like(wave["time"], vdd)})
+    falls = phase_1_ends(wave, warmup + count)
+    return fitted_offsets(wave, ratio, falls[warmup:warmup + count])
+
+
+def segment_offsets(wave, ratio, segments, counted):
+    """Per segment (modulator offset, OTA share, vout samples), after checking its supply and chop state."""
+    falls = phase_1_ends(wave, counted[-1][1])
+    time, supply = wave["time"], wave["v(vdd)"]
+    results = []
+    for segment, (first, stop) in zip(segments, counted):
+        window = falls[first:stop]
+        mean_supply = mean_between(time, supply, window[0] - PERIOD / 2, window[-1])
+        if abs(mean_supply - segment.vdd) > SUPPLY_TOLERANCE:
+            raise SimulationError(f"cycles {first} to {stop - 1} ran at {mean_supply:.4g} V, not {segment.vdd:g} V")
+        if "v(s)" in wave:
+            state = value_at(time, wave["v(s)"] - supply / 2, window - HOLD_WINDOW) > 0
+            if not np.all(state == segment.swapped):
+                raise SimulationError(f"cycles {first} to {stop - 1} are not all in the "
+                                      f"{'swapped' if segment.swapped else 'normal'} state")
+        elif segment.swapped:
+            raise SimulationError("a swapped segment in a run without the retimed state s")
+        results.append(fitted_offsets(wave, ratio, window))
+    return results
 
 
 # Decks
@@ -206,7 +296,7 @@ def dc_head(title, header, netlist, environment):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save vg ref06",
+        "save vg ref06 vdd",
     ]
 
 
@@ -214,28 +304,49 @@ def dc_codes_deck(header, netlist, environment, vdd):
     lines = dc_head("OTA DC offset at every code", header, netlist, environment)
     for code in CODES:
         lines += alter_lines(code, vdd)
-        lines += ["op", "let offset = v(vg) - v(ref06)", f"wrdata dc_op_{code_name(code)}.txt offset"]
+        lines += ["op", "let offset = v(vg) - v(ref06)", f"wrdata dc_op_{code_name(code)}.txt offset v(vdd)"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def dc_sweep_deck(header, netlist, environment, vdd, code):
-    lines = dc_head(f"OTA DC offset of code {code} over temperature", header, netlist, environment)
-    lines += alter_lines(code, vdd)
-    lines += ["op", "let offset = v(vg) - v(ref06)", "wrdata dc_check.txt offset"]
-    lines += ["dc temp {} {} {}".format(*SWEEP), "let offset = v(vg) - v(ref06)", "wrdata dc_sweep.txt offset"]
+def dc_sweep_deck(header, netlist, environment, levels, code):
+    """The kept code over temperature at each supply in levels, the trim supply first.
+
+    alterparam and reset keep the mismatch sample, and the deck checks that by returning to the
+    trim supply at the end. reset restores the trim pins, so they are set again at every supply.
+    """
+    trim_vdd = levels[0]
+    lines = dc_head(f"OTA DC offset of code {code} over temperature and supply", header, netlist, environment)
+    lines += alter_lines(code, trim_vdd)
+    lines += ["op", "let offset = v(vg) - v(ref06)", "wrdata dc_check.txt offset v(vdd)"]
+    for n, vdd in enumerate(levels):
+        if n:
+            lines += [f"alterparam vdd = {vdd:g}", "reset"] + alter_lines(code, vdd)
+        lines += ["dc temp {} {} {}".format(*SWEEP), "let offset = v(vg) - v(ref06)",
+                  f"wrdata dc_sweep_{supply_name(vdd)}.txt offset v(vdd)"]
+    lines += [f"alterparam vdd = {trim_vdd:g}", "reset"] + alter_lines(code, trim_vdd)
+    lines += ["op", "let offset = v(vg) - v(ref06)", "wrdata dc_return.txt offset v(vdd)"]
     return "\n".join(lines + [".endc", ".end", ""])
+
+
+def pwl_source(name, node, before, changes, edge=EDGE):
+    """PWL source at before, then ramping to each (time, level) of changes in edge; repeated levels are dropped."""
+    level = before
+    points = [(0, level)]
+    for time, new in sorted(changes):
+        if new != level:
+            points += [(time, level), (time + edge, new)]
+            level = new
+    return f"{name} {node} 0 PWL(" + " ".join(f"{time:.9g} {value:g}" for time, value in points) + ")"
+
+
+def cycle_toggle(k):
+    """A quarter period into cycle k's phase 1, where the bench's inputs change."""
+    return CLOCK_START + k * PERIOD + PERIOD / 4
 
 
 def stepped_source(name, node, levels, before):
     """PWL source at before until the clock starts, then at each cycle's level from a quarter period into its phase 1."""
-    level = before
-    points = [(0, level)]
-    for k, new in enumerate(levels):
-        if new != level:
-            toggle = CLOCK_START + k * PERIOD + PERIOD / 4
-            points += [(toggle, level), (toggle + EDGE, new)]
-            level = new
-    return f"{name} {node} 0 PWL(" + " ".join(f"{time:.9g} {value:g}" for time, value in points) + ")"
+    return pwl_source(name, node, before, [(cycle_toggle(k), level) for k, level in enumerate(levels)])
 
 
 def d_source(name, node, bits, vdd, complement=False):
@@ -243,29 +354,79 @@ def d_source(name, node, bits, vdd, complement=False):
     return stepped_source(name, node, [vdd * (bit != complement) for bit in bits], vdd * complement)
 
 
-def integrator_deck(header, netlist, integrator, environment, vdd, temp, shift, wave):
-    cycles = warmup_cycles(shift) + COUNTED_CYCLES
+def supply_change(k):
+    """An eighth of a period into the phase 2 before cycle k, whose vout sample no counted fit holds."""
+    return CLOCK_START + k * PERIOD - 3 * PERIOD / 8
+
+
+def logic_source(name, node, bits, levels, before=0):
+    """PWL source for a logic input at the supply of each cycle, changing with the bits and with the supply."""
+    changes = [(cycle_toggle(k), levels[k] * bit) for k, bit in enumerate(bits)]
+    changes += [(supply_change(k), levels[k] * bits[k - 1]) for k in range(1, len(bits)) if levels[k] != levels[k - 1]]
+    return pwl_source(name, node, levels[0] * before, changes)
+
+
+def supply_source(levels):
+    """Ramp to the first supply in 2 us, then step between the segments' supplies."""
+    points = [(0, 0), (2e-6, levels[0])]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            points += [(supply_change(k), levels[k - 1]), (supply_change(k) + SUPPLY_EDGE, levels[k])]
+    return "Vsup vsup 0 PWL(" + " ".join(f"{time:.9g} {value:g}" for time, value in points) + ")"
+
+
+def clock_source(levels):
+    points = [(0, 0)]
+    for k, level in enumerate(levels):
+        start = CLOCK_START + k * PERIOD
+        points += [(start, 0), (start + EDGE, level), (start + PERIOD / 2, level), (start + PERIOD / 2 + EDGE, 0)]
+    return "Vclk clks 0 PWL(" + " ".join(f"{time:.9g} {value:g}" for time, value in points) + ")"
+
+
+def has_swap():
+    return "swap" in CLKGEN.split()
+
+
+def integrator_deck(header, netlist, integrator, environment, vdd, temp, shift, wave, segments=None, code=0):
+    """Clocked integrator with D alternating, through segments (one normal segment at vdd by default).
+
+    The trim pins stay at vdd's levels when the supply steps, since they only drive logic.
+    """
+    segments = segments or [Segment(vdd)]
+    levels, states, counted = cycle_plan(shift, segments)
+    cycles = len(levels)
     bits = d_sequence(shift, cycles)
-    return "\n".join([
-        f"* trim: switch term of the integrator at {temp:g} C",
+    swap = has_swap()
+    if any(states) and not swap:
+        raise ValueError("the clock generator has no swap pin")
+    lines = [
+        f"* trim: clocked integrator at {temp:g} C, " + ", ".join(
+            f"{'swapped' if segment.swapped else 'normal'} at {segment.vdd:g} V" for segment in segments),
         includes(header, netlist, integrator, environment),
         f".temp {temp:g}",
         "* The switch term is a difference of two offsets of a few mV, and at the default reltol it",
         "* came out 35 to 80 uV off. 1e-4 holds it within a few microvolts.",
-        ".option reltol=1e-4",
+        ".option reltol=1e-4 klu",
         "",
         "* supply ramp, then the clock",
-        "Vsup vsup 0 PWL(0 0 2u {vdd})",
-        f"Vclk clks 0 PULSE(0 {{vdd}} {CLOCK_START:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.9g} {PERIOD:.9g})",
+        supply_source(levels),
+        clock_source(levels),
         "Rclk clks clk 50",
         "",
         "* input on the reference level after the preamble, D alternating",
-        stepped_source("Vin", "vins", vin_sequence(shift, cycles), VIN),
+        stepped_source("Vin", "vins", vin_sequence(shift, cycles, segments[0].swapped), VIN),
         "Rin vins vin 1k",
-        d_source("Vd", "ds", bits, vdd),
+        logic_source("Vd", "ds", bits, levels),
         "Rd ds d 1k",
-        d_source("Vdb", "dbs", bits, vdd, complement=True),
+        logic_source("Vdb", "dbs", [1 - bit for bit in bits], levels, before=1),
         "Rdb dbs db 1k",
+    ]
+    if swap:
+        # The clock generator takes swap on the falling edge of p2d, so it is asserted in the
+        # cycle before the first swapped one.
+        lines += ["", "* chop state", logic_source("Vswap", "swaps", [int(state) for state in states[1:] + states[-1:]],
+                                                   levels), "Rswap swaps swap 1k"]
+    lines += [
         "",
         CLKGEN,
         INTEGRATOR,
@@ -275,14 +436,16 @@ def integrator_deck(header, netlist, integrator, environment, vdd, temp, shift, 
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save p1 vout xint.vg ref06",
+        "save p1 vout xint.vg ref06 vdd" + (" s" if swap else ""),
+        *alter_lines(code, vdd),
         f"tran 5n {CLOCK_START + cycles * PERIOD:.9g}",
         "let vg_offset = v(xint.vg) - v(ref06)",
-        f"wrdata {wave} v(p1) v(vout) vg_offset",
+        f"wrdata {wave} v(p1) v(vout) vg_offset v(vdd)" + (" v(s)" if swap else ""),
         ".endc",
         ".end",
         "",
-    ])
+    ]
+    return "\n".join(lines)
 
 
 # Runs
@@ -314,25 +477,45 @@ def check_temperature(output, name, temp):
         raise SimulationError(f"{name} ran at {sorted(used)} C, not {temp:g} C")
 
 
-def switch_term(folder, files, vdd, ratio, temp, shift):
-    """Run the integrator until vout sits about its centre; return the switch term and the preamble to go on from."""
+def check_supply(values, vdd, name):
+    values = np.atleast_1d(values)
+    if np.max(np.abs(values - vdd)) > SUPPLY_TOLERANCE:
+        raise SimulationError(f"{name} ran at {np.min(values):.4g} to {np.max(values):.4g} V, not {vdd:g} V")
+
+
+def integrator_run(folder, files, ratio, temp, shift, segments, code=0, stem="integrator"):
+    """Run the integrator until vout sits about its centre; return each segment's (offset, OTA share) and the preamble."""
+    trim_vdd = segments[0].vdd
+    columns = ["v(p1)", "v(vout)", "vg_offset", "v(vdd)"] + (["v(s)"] if has_swap() else [])
     for attempt in range(CENTRING_RUNS):
-        name = f"integrator_{code_name(temp)}_{attempt + 1}"
-        output = run_ngspice(folder, name, integrator_deck(*files, vdd, temp, shift, f"{name}.txt"))
+        name = f"{stem}_{code_name(temp)}_{attempt + 1}"
+        output = run_ngspice(folder, name, integrator_deck(*files, trim_vdd, temp, shift, f"{name}.txt", segments,
+                                                           code))
         check_temperature(output, name, temp)
         try:
-            wave = load(folder / f"{name}.txt", ["v(p1)", "v(vout)", "vg_offset"])
-            total, ota, held = integrator_offsets(wave, vdd, ratio, warmup_cycles(shift))
+            wave = load(folder / f"{name}.txt", columns)
+            results = segment_offsets(wave, ratio, segments, cycle_plan(shift, segments)[2])
         except WaveError as error:
             raise WaveError(f"{name}: {error}") from None
-        wanted = next_shift(shift, held, ratio)
+        wanted = next_shift(shift, results[0][2], ratio)
         if wanted == shift:
             break
         shift = wanted
-    if held.min() < VOUT_RANGE[0] or held.max() > VOUT_RANGE[1]:
-        raise SimulationError(f"{name}: vout spans {held.min():.3f} to {held.max():.3f} V, outside "
-                              f"{VOUT_RANGE[0]} to {VOUT_RANGE[1]} V")
+    for _, _, held in results:
+        if held.min() < VOUT_RANGE[0] or held.max() > VOUT_RANGE[1]:
+            raise SimulationError(f"{name}: vout spans {held.min():.3f} to {held.max():.3f} V, outside "
+                                  f"{VOUT_RANGE[0]} to {VOUT_RANGE[1]} V")
+    return [(total, ota) for total, ota, _ in results], shift
+
+
+def switch_term(folder, files, vdd, ratio, temp, shift):
+    """Switch term of one normal run at vdd, and the preamble to go on from."""
+    [(total, ota)], shift = integrator_run(folder, files, ratio, temp, shift, [Segment(vdd)])
     return total - ota, shift
+
+
+def supply_segments(trim_vdd):
+    return [Segment(trim_vdd)] + [Segment(vdd, END_COUNTED_CYCLES) for vdd in supplies(trim_vdd)[1:]]
 
 
 def main():
@@ -345,37 +528,54 @@ def main():
         fail(script, f"environment: {error}")
     integrator, environment = Path("ip/integrator.spice"), Path("benches/env.inc")
     network = Path("ip/network.spice")
+    files = (header, netlist, integrator, environment)
 
     try:
         ratio = capacitor_ratio(network.read_text())
 
-        # switch term
-        # Each temperature starts from the preamble that centred vout at the one before, because the
-        # state that the supply ramp leaves barely moves with temperature.
-        terms, shift = [], FIRST_SHIFT
-        for temp in SWITCH_TEMPS:
-            term, shift = switch_term(folder, (header, netlist, integrator, environment), vdd, ratio, temp, shift)
-            terms.append(term)
+        # switch term at the trim point, code 0
+        switch, shift = switch_term(folder, files, vdd, ratio, int(round(trim_temp)), FIRST_SHIFT)
 
-        # every code at the trim temperature
+        # every code at the trim point
         output = run_ngspice(folder, "dc_codes", dc_codes_deck(header, netlist, environment, vdd))
         check_temperature(output, "dc_codes", trim_temp)
-        dc_trim = {code: float(load(folder / f"dc_op_{code_name(code)}.txt", ["offset"], scale=None)["offset"][0])
-                   for code in CODES}
-        code = kept_code(dc_trim, SWITCH_TEMPS, terms, trim_temp)
+        dc_trim = {}
+        for code in CODES:
+            point = load(folder / f"dc_op_{code_name(code)}.txt", ["offset", "v(vdd)"], scale=None)
+            check_supply(point["v(vdd)"], vdd, "dc_codes")
+            dc_trim[code] = float(point["offset"][0])
+        code = kept_code(dc_trim, switch)
 
-        # kept code over temperature
-        output = run_ngspice(folder, "dc_sweep", dc_sweep_deck(header, netlist, environment, vdd, code))
+        # kept code on the integrator at each temperature, stepping through the supplies
+        # Each temperature starts from the preamble that centred vout at the one before, because the
+        # state that the supply ramp leaves barely moves with temperature.
+        segments = supply_segments(vdd)
+        terms = {segment.vdd: [] for segment in segments}
+        for temp in SWITCH_TEMPS:
+            results, shift = integrator_run(folder, files, ratio, temp, shift, segments, code, "supplies")
+            for segment, (total, ota) in zip(segments, results):
+                terms[segment.vdd].append(total - ota)
+
+        # kept code over temperature at each supply
+        levels = supplies(vdd)
+        output = run_ngspice(folder, "dc_sweep", dc_sweep_deck(header, netlist, environment, levels, code))
         check_temperature(output, "dc_sweep", trim_temp)
-        again = float(load(folder / "dc_check.txt", ["offset"], scale=None)["offset"][0])
-        if abs(again - dc_trim[code]) > SAME_SAMPLE:
-            raise SimulationError(f"code {code} reads {again:.6g} V in dc_sweep against {dc_trim[code]:.6g} V in "
-                                  "dc_codes, so the two runs did not draw the same mismatch sample")
-        sweep = load(folder / "dc_sweep.txt", ["offset"], scale="temp-sweep")
-        if not np.allclose(sweep["temp-sweep"], np.arange(SWEEP[0], SWEEP[1] + 1, SWEEP[2])):
-            raise SimulationError(f"the sweep does not run from {SWEEP[0]} to {SWEEP[1]} C")
+        for check in ("dc_check", "dc_return"):
+            point = load(folder / f"{check}.txt", ["offset", "v(vdd)"], scale=None)
+            check_supply(point["v(vdd)"], vdd, check)
+            again = float(point["offset"][0])
+            if abs(again - dc_trim[code]) > SAME_SAMPLE:
+                raise SimulationError(f"code {code} reads {again:.6g} V in {check} against {dc_trim[code]:.6g} V in "
+                                      "dc_codes, so the runs did not draw the same mismatch sample")
+        sweeps = {}
+        for level in levels:
+            sweep = load(folder / f"dc_sweep_{supply_name(level)}.txt", ["offset", "v(vdd)"], scale="temp-sweep")
+            if not np.allclose(sweep["temp-sweep"], np.arange(SWEEP[0], SWEEP[1] + 1, SWEEP[2])):
+                raise SimulationError(f"the sweep at {level:g} V does not run from {SWEEP[0]} to {SWEEP[1]} C")
+            check_supply(sweep["v(vdd)"], level, f"dc_sweep at {level:g} V")
+            sweeps[level] = (sweep["temp-sweep"], sweep["offset"])
 
-        figures = trim_figures(dc_trim, (sweep["temp-sweep"], sweep["offset"]), SWITCH_TEMPS, terms, trim_temp)
+        figures = trim_figures(dc_trim, switch, code, sweeps, terms, vdd, trim_temp)
     except (OSError, ValueError, WaveError, SimulationError) as error:
         fail(script, str(error))
     print_figures(figures)
