@@ -532,7 +532,7 @@ def test_integrator_run_at_the_wrong_supply_fails(tmp_path):
     # a well-formed record of the first run, but at 1.62 V where 1.8 V was meant
     cycles = trim.warmup_cycles(trim.FIRST_SHIFT) + trim.COUNTED_CYCLES
     wave = record([0.0] * cycles, [0.0] * cycles, 0.5, [1.62] * cycles)
-    write_record(tmp_path / "record.txt", wave, ["time", "v(p1)", "v(vout)", "vg_offset", "v(vdd)"])
+    write_record(tmp_path / "record.txt", wave, ["time", "v(p1)", "v(vout)", "vg_offset", "v(vdd)", "v(s)"])
     ngspice = (f"cp {tmp_path / 'record.txt'} \"${{2%.sp}}.txt\"\n"
                "echo 'Doing analysis at TEMP = 27.000000 and TNOM = 27.000000'\nexit 0\n")
     environment = fake_project(tmp_path, ngspice)
@@ -548,3 +548,100 @@ def test_missing_environment_fails(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, env=environment, capture_output=True, text=True)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+# chop
+
+CHOP_RUN = [trim.Segment(1.8), trim.Segment(1.8, swapped=True), trim.Segment(1.62, 4), trim.Segment(1.98, 4)]
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.25])
+def test_chopped_offset_from_both_states(ratio):
+    # normal -300 uV, swapped -340 uV: the chopped output reads 20 uV high
+    wave, counted = segment_wave(CHOP_RUN, (-300e-6, -340e-6, -250e-6, -550e-6), (0.6e-3, 0.6e-3, 0.6e-3, 0.6e-3),
+                                 ratio)
+    results = trim.segment_offsets(wave, ratio, CHOP_RUN, counted)
+    normal, swapped = results[0][0], results[1][0]
+    assert trim.chopped_offset(normal, swapped) == pytest.approx(20e-6, abs=1e-9)
+    figures = trim.chop_figures([normal], [swapped], [27])
+    assert figures["offset_chop_uv"] == pytest.approx(20, abs=1e-3)
+    assert figures["offset_chop_p27_uv"] == pytest.approx(20, abs=1e-3)
+    # and the other way round
+    assert trim.chopped_offset(-340e-6, -300e-6) == pytest.approx(-20e-6)
+
+
+def test_chop_worst_over_temperatures_in_both_orders():
+    normal, swapped = [-300e-6, -400e-6, -100e-6], [-320e-6, -370e-6, -90e-6]
+    figures = trim.chop_figures(normal, swapped, (-40, 27, 125))
+    assert figures["offset_chop_uv"] == pytest.approx(15)
+    assert [figures[f"offset_chop_{name}_uv"] for name in ("m40", "p27", "p125")] == pytest.approx([10, -15, -5])
+    figures = trim.chop_figures(normal[::-1], swapped[::-1], (125, 27, -40))
+    assert figures["offset_chop_uv"] == pytest.approx(15)
+    with pytest.raises(ValueError):
+        trim.chop_figures(normal, swapped[:2], (-40, 27, 125))
+
+
+def test_swap_that_never_came_fails():
+    levels, _, _ = trim.cycle_plan(5, CHOP_RUN)
+    wave, counted = segment_wave(CHOP_RUN, (0, 0, 0, 0), (0, 0, 0, 0), 0.5, states=[False] * len(levels))
+    with pytest.raises(trim.SimulationError, match="swapped"):
+        trim.segment_offsets(wave, 0.5, CHOP_RUN, counted)
+    # and a swap that stayed on
+    wave, counted = segment_wave(CHOP_RUN, (0, 0, 0, 0), (0, 0, 0, 0), 0.5, states=[True] * len(levels))
+    with pytest.raises(trim.SimulationError, match="normal"):
+        trim.segment_offsets(wave, 0.5, CHOP_RUN, counted)
+
+
+def test_swap_is_asserted_before_the_falling_edge_of_p2d():
+    deck = trim.integrator_deck("h", "n", "i", "e", 1.8, 27, 5, "w.txt", CHOP_RUN)
+    assert sum(line.startswith("Vswap ") for line in deck.splitlines()) == 1
+    assert sum(line.startswith("Rswap ") for line in deck.splitlines()) == 1
+    swap = deck_sources(deck)["Vswap"]
+    levels, states, _ = trim.cycle_plan(5, CHOP_RUN)
+    for k in range(len(levels) - 1):
+        # held from before phase 2 of cycle k until after the falling edge of its delayed phase 2
+        start = trim.CLOCK_START + k * PERIOD
+        window = np.linspace(start + PERIOD / 2 - 20e-9, start + PERIOD + 40e-9, 30)
+        assert np.all(np.interp(window, *swap) == pytest.approx(levels[k] * states[k + 1]))
+    assert np.interp(trim.CLOCK_START - 10e-9, *swap) == 0
+
+
+def test_d_toggles_in_phase_1_through_the_swap():
+    deck = trim.integrator_deck("h", "n", "i", "e", 1.8, 27, 5, "w.txt", CHOP_RUN)
+    d = deck_sources(deck)["Vd"]
+    levels, _, counted = trim.cycle_plan(5, CHOP_RUN)
+    bits = trim.d_sequence(5, len(levels))
+    for k in range(counted[0][0], counted[1][1]):
+        # steady from a quarter period into phase 1 (swapped: the DAC side) until the next one
+        start = trim.CLOCK_START + k * PERIOD
+        window = np.linspace(start + PERIOD / 4 + 5e-9, start + PERIOD + PERIOD / 4 - 5e-9, 40)
+        assert np.all(np.interp(window, *d) == pytest.approx(1.8 * bits[k]))
+
+
+def ideal_swapped_held(start, shift, ratio):
+    """vout at the end of each counted phase 1 of an ideal swapped integrator: the DAC level in phase 1
+    with the select inverted, vin in phase 2."""
+    level, held, warmup = start, [], trim.warmup_cycles(shift)
+    cycles = warmup + trim.COUNTED_CYCLES
+    for k, (bit, vin) in enumerate(zip(trim.d_sequence(shift, cycles), trim.vin_sequence(shift, cycles, True))):
+        if k >= warmup:
+            held.append(level)
+        level -= ratio * (vin - (0.5 if bit else 1.3))
+    return np.array(held)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.25])
+@pytest.mark.parametrize("shift", [-7, -2, 1, 4, 9])
+def test_swapped_preamble_moves_the_mean_by_shift_steps(shift, ratio):
+    assert np.mean(ideal_swapped_held(0.9, shift, ratio)) == pytest.approx(0.9 + ratio * 0.4 * (shift - 0.5))
+
+
+def test_swapped_preamble_takes_the_near_level():
+    assert trim.vin_sequence(4, 4, swapped=True) == [0.5, 0.5, 0.9, 0.9]
+    assert trim.vin_sequence(-3, 4, swapped=True) == [1.3, 1.3, 0.9, 0.9]
+    assert trim.vin_sequence(4, 4) == [1.3, 1.3, 0.9, 0.9]
+
+
+def test_chop_segments():
+    assert trim.supply_segments(1.8, True) == CHOP_RUN
+    assert trim.supply_segments(1.8, False) == SUPPLY_RUN

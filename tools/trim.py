@@ -4,9 +4,11 @@
 The clocked integrator gives the switch term (the modulator's offset less the OTA's own) at the
 trim temperature, and a DC run the OTA's offset at every code, so the code with the least total is
 kept. The kept code is then run on the clocked integrator at -40, 27 and 125 C, each run stepping
-through the supplies, and its DC offset is swept over temperature at each supply. Every run holds
-the same netlist and seed, so they draw the same mismatch sample, and we check that by repeating
-the kept code's operating point.
+through the supplies, with a swapped stretch at the trim supply for the chopped offset, and its DC
+offset is swept over temperature at each supply. The DC runs hold the same netlist and seed, so
+they draw the same mismatch sample, and we check that by repeating the kept code's operating
+point. The integrator runs hold more devices and so draw another sample for the OTA, which the
+switch term, their offset less the OTA's own, leaves out.
 """
 
 import os
@@ -38,6 +40,7 @@ RECOVERY_CYCLES = 2
 HOLD_WINDOW = 40e-9
 SUPPLY_EDGE = 20e-9
 SUPPLY_TOLERANCE = 10e-3
+SOURCE_IMPEDANCE = "1k"
 
 VOUT_CENTRE = 0.9
 CENTRE_BAND = (0.6, 1.2)
@@ -156,6 +159,27 @@ def trim_figures(dc_trim, switch, code, sweeps, terms, trim_vdd, trim_temp):
         figures[f"offset_trimmed_{supply_name(vdd)}_mv"] = worst[vdd] * 1e3
     for vdd in sorted(sweeps):
         figures[f"switch_offset_{supply_name(vdd)}_mv"] = switch_at(SWITCH_TEMPS, terms[vdd], trim_temp) * 1e3
+    return figures
+
+
+def chopped_offset(normal, swapped):
+    """Input offset of the chopped modulator from each state's offset (its drift per cycle over g).
+
+    The normal state's mean DAC level settles at vin + normal and the swapped state's at
+    vin - swapped, since the swapped state integrates vin with the sign reversed and the offset
+    without. A positive figure therefore means that the chopped output reads above the input.
+    """
+    return (normal - swapped) / 2
+
+
+def chop_figures(normal, swapped, temps):
+    """offset_chop_uv, the worst magnitude, and the signed figure at each temperature, from offsets in volts."""
+    if not len(temps) == len(normal) == len(swapped):
+        raise ValueError(f"{len(normal)} normal and {len(swapped)} swapped offsets for {len(temps)} temperatures")
+    chopped = [chopped_offset(n, s) for n, s in zip(normal, swapped)]
+    figures = {"offset_chop_uv": max(abs(value) for value in chopped) * 1e6}
+    for temp, value in zip(temps, chopped):
+        figures[f"offset_chop_{code_name(int(round(temp)))}_uv"] = value * 1e6
     return figures
 
 
@@ -388,7 +412,16 @@ def has_swap():
     return "swap" in CLKGEN.split()
 
 
-def integrator_deck(header, netlist, integrator, environment, vdd, temp, shift, wave, segments=None, code=0):
+def clock_generator(swap_source):
+    """CLKGEN with its swap source, if any, replaced by swap_source."""
+    lines = [line for line in CLKGEN.splitlines() if not line.lower().startswith("vswap ")]
+    if not any(line.lower().startswith("rswap ") for line in lines):
+        lines.insert(0, "Rswap swaps swap 1k")
+    return "\n".join([swap_source] + lines)
+
+
+def integrator_deck(header, netlist, integrator, environment, vdd, temp, shift, wave, segments=None, code=0,
+                    source=SOURCE_IMPEDANCE):
     """Clocked integrator with D alternating, through segments (one normal segment at vdd by default).
 
     The trim pins stay at vdd's levels when the supply steps, since they only drive logic.
@@ -416,7 +449,7 @@ def integrator_deck(header, netlist, integrator, environment, vdd, temp, shift, 
         "",
         "* input on the reference level after the preamble, D alternating",
         stepped_source("Vin", "vins", vin_sequence(shift, cycles, segments[0].swapped), VIN),
-        "Rin vins vin 1k",
+        f"Rin vins vin {source}",
         logic_source("Vd", "ds", bits, levels),
         "Rd ds d 1k",
         logic_source("Vdb", "dbs", [1 - bit for bit in bits], levels, before=1),
@@ -425,11 +458,11 @@ def integrator_deck(header, netlist, integrator, environment, vdd, temp, shift, 
     if swap:
         # The clock generator takes swap on the falling edge of p2d, so it is asserted in the
         # cycle before the first swapped one.
-        lines += ["", "* chop state", logic_source("Vswap", "swaps", [int(state) for state in states[1:] + states[-1:]],
-                                                   levels), "Rswap swaps swap 1k"]
+        swap_source = logic_source("Vswap", "swaps", [int(state) for state in states[1:] + states[-1:]], levels)
+        lines += ["", "* chop state and clocks", clock_generator(swap_source)]
+    else:
+        lines += ["", CLKGEN]
     lines += [
-        "",
-        CLKGEN,
         INTEGRATOR,
         "* comparator input",
         "Cload vout 0 20f",
@@ -484,14 +517,14 @@ def check_supply(values, vdd, name):
         raise SimulationError(f"{name} ran at {np.min(values):.4g} to {np.max(values):.4g} V, not {vdd:g} V")
 
 
-def integrator_run(folder, files, ratio, temp, shift, segments, code=0, stem="integrator"):
+def integrator_run(folder, files, ratio, temp, shift, segments, code=0, stem="integrator", source=SOURCE_IMPEDANCE):
     """Run the integrator until vout sits about its centre; return each segment's (offset, OTA share) and the preamble."""
     trim_vdd = segments[0].vdd
     columns = ["v(p1)", "v(vout)", "vg_offset", "v(vdd)"] + (["v(s)"] if has_swap() else [])
     for attempt in range(CENTRING_RUNS):
         name = f"{stem}_{code_name(temp)}_{attempt + 1}"
         output = run_ngspice(folder, name, integrator_deck(*files, trim_vdd, temp, shift, f"{name}.txt", segments,
-                                                           code))
+                                                           code, source))
         check_temperature(output, name, temp)
         try:
             wave = load(folder / f"{name}.txt", columns)
@@ -515,8 +548,10 @@ def switch_term(folder, files, vdd, ratio, temp, shift):
     return total - ota, shift
 
 
-def supply_segments(trim_vdd):
-    return [Segment(trim_vdd)] + [Segment(vdd, END_COUNTED_CYCLES) for vdd in supplies(trim_vdd)[1:]]
+def supply_segments(trim_vdd, chop):
+    """Normal at the trim supply, swapped there too if chop, then normal at each end of the supply range."""
+    swapped = [Segment(trim_vdd, swapped=True)] if chop else []
+    return [Segment(trim_vdd)] + swapped + [Segment(vdd, END_COUNTED_CYCLES) for vdd in supplies(trim_vdd)[1:]]
 
 
 def main():
@@ -550,12 +585,19 @@ def main():
         # kept code on the integrator at each temperature, stepping through the supplies
         # Each temperature starts from the preamble that centred vout at the one before, because the
         # state that the supply ramp leaves barely moves with temperature.
-        segments = supply_segments(vdd)
+        chop = has_swap()
+        segments = supply_segments(vdd, chop)
         terms = {segment.vdd: [] for segment in segments}
+        normal, swapped = [], []
         for temp in SWITCH_TEMPS:
             results, shift = integrator_run(folder, files, ratio, temp, shift, segments, code, "supplies")
             for segment, (total, ota) in zip(segments, results):
-                terms[segment.vdd].append(total - ota)
+                if segment.swapped:
+                    swapped.append(total)
+                else:
+                    terms[segment.vdd].append(total - ota)
+                if segment.vdd == vdd and not segment.swapped:
+                    normal.append(total)
 
         # kept code over temperature at each supply
         levels = supplies(vdd)
@@ -577,6 +619,8 @@ def main():
             sweeps[level] = (sweep["temp-sweep"], sweep["offset"])
 
         figures = trim_figures(dc_trim, switch, code, sweeps, terms, vdd, trim_temp)
+        if chop:
+            figures.update(chop_figures(normal, swapped, SWITCH_TEMPS))
     except (OSError, ValueError, WaveError, SimulationError) as error:
         fail(script, str(error))
     print_figures(figures)
