@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup demo sim plots model-plots gds layout layout-png check signoff crossings test clean
+.PHONY: all setup demo sim plots model-plots gds layout layout-png check signoff crossings chop-sweep test clean
 
 all: test
 
@@ -87,6 +87,15 @@ crossings: layout
 	grep -H -E '^(row |[a-z_]+ [a-z_]+: )' build/crossings/*.log; \
 	echo "crossings: CPU time (user, system) of the shell, then of the runs:"; times; \
 	exit $$status
+
+# chopped offset over supplies, codes and source impedances, one mismatch seed a run, outside CI
+# About 12 CPU-minutes a seed here; SWEEP_SAMPLES=2 runs seeds 1 and 2.
+SWEEP_SAMPLES ?= 20
+
+chop-sweep: layout
+	signoff sim $(CONFIG) chop_sweep --corner tt --samples $(SWEEP_SAMPLES) --out build/chop-sweep
+	$(PYTHON) tools/chop_offset.py --list build/chop-sweep > build/chop-sweep/cases.txt
+	@echo "every case: build/chop-sweep/cases.txt"
 
 test: check signoff
 

@@ -58,3 +58,31 @@ def test_missing_environment_fails(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, env=environment, capture_output=True, text=True)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+def test_list_cases_in_seed_order(tmp_path):
+    for seed, value in ((10, "-3.5"), (2, "12.25")):
+        folder = tmp_path / "spec" / "chop_sweep" / f"tt_sample_{seed}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"code = -{seed}\noffset_chop_1v62_kept_1k_p125_uv = {value}\n"
+                                            "offset_chop_uv = 12.25\n")
+    lines = chop_offset.list_cases(tmp_path)
+    assert lines == ["2 code -2", "2 offset_chop_1v62_kept_1k_p125_uv 12.25", "2 offset_chop_uv 12.25",
+                     "10 code -10", "10 offset_chop_1v62_kept_1k_p125_uv -3.5", "10 offset_chop_uv 12.25"]
+
+
+def test_list_without_figures_fails(tmp_path):
+    with pytest.raises(ValueError):
+        chop_offset.list_cases(tmp_path)
+    folder = tmp_path / "spec" / "chop_sweep" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("chop_offset.py: error: ngspice failed\n")
+    with pytest.raises(ValueError):
+        chop_offset.list_cases(tmp_path)
+    done = subprocess.run([sys.executable, str(SCRIPT), "--list", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0 and done.stdout == ""
+
+
+def test_sweep_names():
+    assert chop_offset.sweep_name(1.98, True, "1k", -40) == "offset_chop_1v98_kept_1k_m40_uv"
+    assert chop_offset.sweep_name(1.8, False, "50", 125) == "offset_chop_1v80_zero_50_p125_uv"

@@ -645,3 +645,18 @@ def test_swapped_preamble_takes_the_near_level():
 def test_chop_segments():
     assert trim.supply_segments(1.8, True) == CHOP_RUN
     assert trim.supply_segments(1.8, False) == SUPPLY_RUN
+
+
+@pytest.mark.parametrize("start", [0.03, 0.09, 0.45, 0.67, 0.9, 1.2, 1.5])
+@pytest.mark.parametrize("ratio", [0.5, 0.25])
+def test_first_shift_centres_from_the_starting_level(start, ratio):
+    shift = trim.centring_shift(start, ratio)
+    held = ideal_held(start, shift, ratio)
+    assert abs(np.mean(held) - 0.9) <= ratio * 0.4 / 2 + 1e-9
+    assert trim.next_shift(shift, held, ratio) == shift
+
+
+def test_start_deck_stops_after_the_first_phase_1():
+    deck = trim.integrator_deck("h", "n", "i", "e", 1.8, 27, 0, "w.txt", stop=trim.CLOCK_START + PERIOD / 2 + 20e-9)
+    stop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
+    assert trim.CLOCK_START + PERIOD / 2 < stop < trim.CLOCK_START + PERIOD

@@ -235,6 +235,12 @@ def cycle_plan(shift, segments):
     return levels, states, counted
 
 
+def centring_shift(start, ratio):
+    """The preamble that centres vout's mean from its level at the end of the first phase 1."""
+    steps = (VOUT_CENTRE - start) / (ratio * DAC_HALF_SPAN) + 0.5
+    return max(-MAX_SHIFT, min(MAX_SHIFT, int(np.floor(steps + 0.5))))
+
+
 def next_shift(shift, held, ratio):
     """The same preamble while vout stays in the band, or else the preamble that centres its mean."""
     if held.min() >= CENTRE_BAND[0] and held.max() <= CENTRE_BAND[1]:
@@ -421,7 +427,7 @@ def clock_generator(swap_source):
 
 
 def integrator_deck(header, netlist, integrator, environment, vdd, temp, shift, wave, segments=None, code=0,
-                    source=SOURCE_IMPEDANCE):
+                    source=SOURCE_IMPEDANCE, stop=None):
     """Clocked integrator with D alternating, through segments (one normal segment at vdd by default).
 
     The trim pins stay at vdd's levels when the supply steps, since they only drive logic.
@@ -472,7 +478,7 @@ def integrator_deck(header, netlist, integrator, environment, vdd, temp, shift, 
         "set wr_vecnames",
         "save p1 vout xint.vg ref06 vdd" + (" s" if swap else ""),
         *alter_lines(code, vdd),
-        f"tran 5n {CLOCK_START + cycles * PERIOD:.9g}",
+        f"tran 5n {stop or CLOCK_START + cycles * PERIOD:.9g}",
         "let vg_offset = v(xint.vg) - v(ref06)",
         f"wrdata {wave} v(p1) v(vout) vg_offset v(vdd)" + (" v(s)" if swap else ""),
         ".endc",
@@ -542,6 +548,26 @@ def integrator_run(folder, files, ratio, temp, shift, segments, code=0, stem="in
     return [(total, ota) for total, ota, _ in results], shift
 
 
+def first_shift(folder, files, vdd, ratio, temp, source=SOURCE_IMPEDANCE):
+    """Preamble for the first integrator run, from a run that stops after the first phase 1.
+
+    The level that the supply ramp leaves differs by corner (0.05 V at tt, 0.67 V at ff_hot), and a
+    wrong preamble costs a whole rerun.
+    """
+    name = f"start_{code_name(temp)}"
+    stop = CLOCK_START + PERIOD / 2 + 20e-9
+    output = run_ngspice(folder, name, integrator_deck(*files, vdd, temp, 0, f"{name}.txt", source=source,
+                                                       stop=stop))
+    check_temperature(output, name, temp)
+    try:
+        wave = load(folder / f"{name}.txt", ["v(p1)", "v(vout)", "v(vdd)"])
+        fall = phase_1_ends(wave, 1)[0]
+    except WaveError as error:
+        raise WaveError(f"{name}: {error}") from None
+    check_supply(value_at(wave["time"], wave["v(vdd)"], fall), vdd, name)
+    return centring_shift(float(value_at(wave["time"], wave["v(vout)"], fall - 1e-9)), ratio)
+
+
 def switch_term(folder, files, vdd, ratio, temp, shift):
     """Switch term of one normal run at vdd, and the preamble to go on from."""
     [(total, ota)], shift = integrator_run(folder, files, ratio, temp, shift, [Segment(vdd)])
@@ -570,7 +596,8 @@ def main():
         ratio = capacitor_ratio(network.read_text())
 
         # switch term at the trim point, code 0
-        switch, shift = switch_term(folder, files, vdd, ratio, int(round(trim_temp)), FIRST_SHIFT)
+        shift = first_shift(folder, files, vdd, ratio, int(round(trim_temp)))
+        switch, shift = switch_term(folder, files, vdd, ratio, int(round(trim_temp)), shift)
 
         # every code at the trim point
         output = run_ngspice(folder, "dc_codes", dc_codes_deck(header, netlist, environment, vdd))
