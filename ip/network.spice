@@ -25,15 +25,17 @@ xs2lp ref05 sel05b csl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.3
 
 * S3, Cs top plate to ref06 in phase 1 (early phase)
 * small: 0.6 V node, nfet does the work; Ron*Cs about 1.5 ns at ss_cold
-* No pfet: an lvt pfet's channel charge at this node grows fast with temperature and splits with
-* the source impedance, which chop could not cancel.
-xs3n csr p1 ref06 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* half-size dummy on the floating plate
-xs3dn csr p1b csr vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* That was at 1 um with an lvt pfet beside it. The pfet is gone, because its channel charge here
+* grows fast with temperature and splits with the source impedance, which chop could not cancel,
+* and the nfet is 2 um to keep the settling at ss_cold.
+xs3n csr p1 ref06 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A quarter-size dummy on the floating plate leaves the least change with the source impedance;
+* a half-size one left 18 uV through 1 kOhm at ff_hot, a full-size one 50 uV.
+xs3dn csr p1b csr vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * S4, Cs top plate to the summing node in phase 2 (early phase), a mirror image of S3
-xs4n csr p2 vg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs4dn csr p2b csr vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs4n csr p2 vg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs4dn csr p2b csr vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * decision as fed back, pick13 = d xor s
 * In the swapped state the loop stays negative only with the select inverted.
