@@ -137,4 +137,93 @@ failing case, its severity, the fix now in the design, and the bench or run that
      - The model's locked rows cannot see a gain slip or a millivolt offset error.
      - medium
      - The model bench feeds the transistor run's own decisions to the model and compares the two integrator states at the end of every phase 2, accumulated over 256 cycles, so an offset error of x drifts g x a cycle. The planted circuit fault wires the low DAC level to ref06, which moves the density, as the numbers of this row suggest.
-     - ``model_state`` at every corner (at most 25 mV, the drift of an offset 0.2 mV wrong), 1.5 to 6.1 mV (model, CI run, 6.1 mV at tt). With vos moved by +-0.5 mV in a copy of the tt parameters the difference was 69.6 and 57.5 mV (model bench, tt). The DAC fault gave 0.715 on the transistors against 0.688 on the model at tt and is caught by ``model_agreement`` (0.023 to 0.027 against 0.01 at every corner, CI run).
+     - ``model_state`` at every corner (at most 25 mV, the drift of an offset 0.2 mV wrong), 1.5 to 6.1 mV (model, CI run, 6.1 mV at tt). With vos moved by +-0.5 mV in a copy of the tt parameters the difference was 69.6 and 57.5 mV (model bench, tt). The DAC fault gave 0.715 on the transistors against 0.688 on the model at tt and was caught by ``model_agreement`` (0.023 to 0.027 against 0.01 at every corner, CI run). It now targets the shorter ``model_step`` (R20).
+
+Review of the built specification and of the chop-mode plan
+-----------------------------------------------------------
+
+Once every row was signed off, a reading of the netlists, scripts and documents, a CI run from a
+clean clone and runs at cases outside the configuration added R20 to R26, R32 and R33. A reading
+of the plan for the global chop mode against the landed circuit added R27 to R31. R27, R29 and
+R32 belong to the chop mode's model and decimator and to a long tone run on transistors, which are
+not built yet. They stand in the list of open items and have no fix here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R20
+     - The planted DAC slip reran the whole model bench, with its 272-cycle transistor run, at five corners: about a fifth of CI's CPU.
+     - high
+     - A short bench of our own, ``model_step``, takes the model's parameters from the same block runs and compares the model's integrator state with a transistor integrator's over eight set steps at +0.2 V (D = 0111 0111). Its row holds the largest difference to 0.4 mV, half of what a model offset 0.2 mV wrong leaves. The DAC fault now targets it.
+     - ``model_step`` at every corner: 0.049 to 0.078 mV, and 0.788 to 0.797 mV with vos moved by 0.2 mV (model_step, extracted core, before the chop logic). The DAC fault reads 100.0 mV at tt on the chop circuit. CI's CPU is printed in its log with the ones bench's beside it (the datasheet's cost section).
+   * - R21
+     - The trimmed offset was measured at 1.8 V only, while S3 and S4's charge moves the switch term by about 0.15 mV toward each supply end.
+     - medium
+     - The trim bench keeps the code chosen at 27 C and 1.8 V and evaluates it at 1.62 and 1.98 V too, over -40 to 125 C, and ``offset_trimmed_mv`` is the worst over both ranges. With the old switches seed 1 reached 0.546 mV at 1.62 V, a margin under 0.3 mV, so S3 and S4 were rebalanced (R28).
+     - ``offset_trimmed`` over 20 seeds. Seeds 1 and 2 give 0.124 and 0.079 mV with the new switches, against 0.546 and 0.490 mV with the old (trim, tt, extracted core); the bench prints each supply's worst.
+   * - R22
+     - Coarse latch pacing let wrong decisions through at sf, 1.62 V, -40 C.
+     - medium
+     - A breakpoint every 0.25 ns from 2.5 ns before p1 rises to 1.25 ns after, and trtol=4, since at the default the clock generator's long-L stages let p1 drift by up to 3 ns from cycle to cycle and the window missed it. sf_cold and fs_hot are corners of ``make crossings``, where ``decision_errors_ones`` holds.
+     - ones at sf_cold, fs_hot and ss_cold: no wrong decision, 0.750 (extracted core, chop circuit). On the circuit before chop the old pacing gave no wrong decision at sf_cold either, with the worst contradiction 9.2 mV against 4.8 mV with the new pacing (schematic OTA). A 40-cycle ones run at tt costs 1.30 times the old pacing's CPU (two pairs side by side).
+   * - R23
+     - The datasheet's per-corner table of the model's parameters had no rows.
+     - low
+     - Filled from the model bench at each corner, each column naming its run.
+     - The datasheet's model section.
+   * - R24
+     - The model's leak pulled toward the transistor run's own mean state.
+     - low
+     - vmid = 0.9 V, the level at which vos is measured.
+     - ``model_state`` at every corner.
+   * - R25
+     - Two figures for the one planted layout fault.
+     - low
+     - One figure, from the fault's CI run on the present drawing.
+     - The fault's entry in CI's log, quoted in the README and the datasheet.
+   * - R26
+     - The plan said the load mirror is interdigitated, while it is drawn side by side, and the unit tails sit grouped 8-4-2-1.
+     - low
+     - The plan describes what is drawn. At the next redraw the mirror becomes ABBA only where its fingers stay in one width bin, and the unit tails are spread in the units' 3-2-3-1 order. The core is not redrawn in this work.
+     - The datasheet's drawn-core section.
+   * - R27
+     - Without a dither the chopped first-order loop repeats its pattern, and the output steps by 0.77 mV.
+     - high
+     - Not built yet: the decimator's trim-code dither.
+     - Open item.
+   * - R28
+     - The two states' switch charge differs with the source impedance behind Cs's bottom plate.
+     - high
+     - S3 and S4 are mirror images: one 2 um nfet each, with a 0.5 um dummy on the floating plate. The lvt pfets are gone, because their charge split with the source impedance grew with a fast process and with temperature, which chop cannot cancel. The top-plate switches are single nfets, since they switch at 0.6 V, and S1 and S2 stay transmission gates.
+     - ``offset_chop`` at every corner through 50 ohm and 1 kohm: 0.5 to 11.7 uV, against 69.8 uV at ff_hot through 1 kohm with the old switches (chop_offset, extracted core). The attempts are in the failure note on the switch charge.
+   * - R29
+     - A 5 uV model target sits under the gain error, the dead band and the spread of one chopped word.
+     - medium
+     - Not built yet: the model's chopped mean over many outputs.
+     - Open item.
+   * - R30
+     - The drift measurement failed to centre in the swapped state and had its sign wrong.
+     - medium
+     - Both states in one clocked-integrator deck, the near DAC level in the swapped preamble, and ``offset_chop_uv`` = (drift_normal - drift_swapped)/(2 g), positive where the chopped output reads above the input. The integrator decks run at reltol 1e-4 with abstol 1e-14.
+     - ``offset_chop`` and ``offset_chop_seeds``. Repeated at reltol 1e-5, the worst case of seed 1 (-40 C, 1 kohm) moved by 0.34 uV (trim, tt, extracted core).
+   * - R31
+     - The chop rows as first planned cost 46 to 158 CPU-minutes against 27 freed.
+     - high
+     - In CI the trim bench runs one integrator deck a temperature that steps through the three supplies and a swapped stretch, and chop_offset runs two 17-cycle decks a corner. The wide sweep is ``make chop-sweep``, outside CI.
+     - CI's CPU in its log, within 150 CPU-minutes (the datasheet's cost section).
+   * - R32
+     - A long modulator run on the schematic stopped with "timestep too small".
+     - medium
+     - Not mended yet.
+     - Open item.
+   * - R33
+     - ``make demo``, the README's first command, failed on a fresh clone.
+     - high
+     - The demo builds the layout it simulates, and CI runs ``make demo`` and then ``make test`` on its fresh clone.
+     - CI's log.
