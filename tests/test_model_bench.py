@@ -127,14 +127,14 @@ def test_fit_step_without_step_or_settling():
 
 
 def step_wave(taus, slews, steps=(0.4, -0.4), grid=0.25e-9):
-    """p2 and vout over four cycles from the clock's start, with the given steps in cycles 2 and 3."""
-    time = np.arange(0, bench.CLOCK_START + 4.3 * bench.PERIOD, grid)
+    """p2 and vout from the clock's start to just past the step run's last cycle, with the given steps in its measured cycles."""
+    time = np.arange(0, bench.CLOCK_START + (len(bench.STEP_VIN) + 0.3) * bench.PERIOD, grid)
     cycle = np.floor((time - bench.CLOCK_START) / bench.PERIOD)
     inside = (time - bench.CLOCK_START) % bench.PERIOD
     p2 = np.where((time >= bench.CLOCK_START) & ((inside < HALF + 5e-9) | (inside > bench.PERIOD - 5e-9)), 0, VDD)
     vout = np.full_like(time, 0.9)
     level = 0.9
-    for k, tau, slew, step in zip((2, 3), taus, slews, steps):
+    for k, tau, slew, step in zip(bench.STEP_CYCLES, taus, slews, steps):
         start = bench.CLOCK_START + k * bench.PERIOD + HALF + 5e-9
         piece_time, piece, _, _ = response(tau, step, slew=slew, start=start, length=bench.PERIOD, first=level)
         later = time >= start

@@ -22,10 +22,10 @@ IDEAL = {"g": 0.5, "gain_db": 200.0, "vos": -0.4e-3, "tau": 1e-12, "slew": 1e12}
 
 
 def ideal_levels(vos=IDEAL["vos"], low=0.5, high=1.3, start=0.1, ratio=0.5):
-    """vout before the clock, then after each phase 2 of the deck's cycles, for an ideal integrator."""
+    """vout before the clock, then after each phase 2 of the deck's cycles, for an ideal integrator clipped at ground."""
     levels = [start]
     for vin, bit in zip(bench.WARMUP_VIN + (bench.VIN,) * len(bench.PATTERN), bench.WARMUP_D + bench.PATTERN):
-        levels.append(levels[-1] + ratio * (vin - (high if bit else low) + vos))
+        levels.append(max(0.0, levels[-1] + ratio * (vin - (high if bit else low) + vos)))
     return np.array(levels)
 
 
@@ -54,8 +54,8 @@ def test_pattern_takes_both_levels_and_both_signs():
 
 
 def test_ideal_states_stay_in_range():
-    # from where the supply ramp leaves vout, 0.02 V in the model bench's transistor run, to 0.2 V
-    for start in (0.02, 0.1, 0.2):
+    # from where the supply ramp leaves vout, 0.02 V in the model bench's transistor run, to 0.8 V
+    for start in (0.02, 0.1, 0.2, 0.8):
         compared = ideal_levels(start=start)[len(bench.WARMUP_D):]
         assert compared.min() > bench.STATE_RANGE[0] and compared.max() < bench.STATE_RANGE[1]
 

@@ -40,10 +40,14 @@ LEAD = 1e-9
 # and every phase-2 end within 1.3 mV, but gave 5 wrong decisions at ff_cold (up to 16 mV).
 TRANSISTOR_OPTIONS = ""
 
-# step run: three up steps from the supply ramp's level, then one down
-STEP_VIN = (1.3, 1.3, 1.3, 0.5)
-STEP_D = (0, 0, 0, 1)
-STEP_CYCLES = (2, 3)
+# step run: five down steps, three up, then one down
+# The supply ramp leaves vout anywhere from 0.05 to 0.8 V, as the swap latch happens to power up,
+# so the down steps first clip it at ground whatever the start.
+CLIP_VIN = (0.5,) * 5
+CLIP_D = (1,) * 5
+STEP_VIN = CLIP_VIN + (1.3, 1.3, 1.3, 0.5)
+STEP_D = CLIP_D + (0, 0, 0, 1)
+STEP_CYCLES = (7, 8)
 STEP_RANGE = (0.5, 1.35)
 FINE_PERIODS = 60
 TAIL = (0.1, 0.0005)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from model_bench import (DAC_HIGH, DAC_LOW, PARAMETERS, SEED, VMID, VTH, ParseError, Timer, integrator_parameters,
+from model_bench import (CLIP_D, CLIP_VIN, DAC_HIGH, DAC_LOW, PARAMETERS, SEED, VMID, VTH, ParseError, Timer, integrator_parameters,
                          phase2_ends, state_error, step_deck)
 from run_model import ModelError, run, write_params
 from trim import SimulationError, check_temperature, load, run_ngspice
@@ -17,11 +17,11 @@ from waveform import WaveError, fail, print_figures
 ROOT = Path(__file__).resolve().parents[1]
 
 VIN = 1.1
-# Two steps of 0.4 V lift vout from where the supply ramp leaves it, 0.03 to 0.14 V, and a cycle
-# with vin on the high DAC level, which steps by nothing, lets the OTA leave the clipping of the
-# first cycle before the compared steps.
-WARMUP_VIN = (1.3, 1.3, 1.3)
-WARMUP_D = (0, 0, 1)
+# The step run's down steps clip vout at ground, two steps of 0.4 V lift it, and a cycle with vin
+# on the high DAC level, which steps by nothing, lets the OTA leave the clipping before the
+# compared steps.
+WARMUP_VIN = CLIP_VIN + (1.3, 1.3, 1.3)
+WARMUP_D = CLIP_D + (0, 0, 1)
 # the modulator's own pattern at +0.2 V, which steps by +0.3 and -0.1 V
 PATTERN = (0, 1, 1, 1, 0, 1, 1, 1)
 STATE_RANGE = (0.5, 1.3)
