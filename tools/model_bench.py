@@ -41,8 +41,8 @@ LEAD = 1e-9
 TRANSISTOR_OPTIONS = ""
 
 # step run: five down steps, three up, then one down
-# The supply ramp leaves vout anywhere from 0.05 to 0.8 V, as the swap latch happens to power up,
-# so the down steps first clip it at ground whatever the start.
+# The supply ramp leaves vout anywhere from 0.05 to 0.8 V over the corners and inputs (0.8 V in
+# this deck at tt), so the down steps first clip it at ground whatever the start.
 CLIP_VIN = (0.5,) * 5
 CLIP_D = (1,) * 5
 STEP_VIN = CLIP_VIN + (1.3, 1.3, 1.3, 0.5)
