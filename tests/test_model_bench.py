@@ -127,20 +127,36 @@ def test_fit_step_without_step_or_settling():
 
 
 def step_wave(taus, slews, steps=(0.4, -0.4), grid=0.25e-9):
-    """p2 and vout from the clock's start to just past the step run's last cycle, with the given steps in its measured cycles."""
-    time = np.arange(0, bench.CLOCK_START + (len(bench.STEP_VIN) + 0.3) * bench.PERIOD, grid)
+    """p2 and vout over four cycles from the clock's start, with the given steps in cycles 2 and 3."""
+    time = np.arange(0, bench.CLOCK_START + 4.3 * bench.PERIOD, grid)
     cycle = np.floor((time - bench.CLOCK_START) / bench.PERIOD)
     inside = (time - bench.CLOCK_START) % bench.PERIOD
     p2 = np.where((time >= bench.CLOCK_START) & ((inside < HALF + 5e-9) | (inside > bench.PERIOD - 5e-9)), 0, VDD)
     vout = np.full_like(time, 0.9)
     level = 0.9
-    for k, tau, slew, step in zip(bench.STEP_CYCLES, taus, slews, steps):
+    for k, tau, slew, step in zip((2, 3), taus, slews, steps):
         start = bench.CLOCK_START + k * bench.PERIOD + HALF + 5e-9
         piece_time, piece, _, _ = response(tau, step, slew=slew, start=start, length=bench.PERIOD, first=level)
         later = time >= start
         vout[later] = np.interp(time[later], piece_time, piece)
         level += step
     return {"time": time, "v(p2)": p2, "v(vout)": vout, "cycle": cycle}
+
+
+@pytest.mark.parametrize("start", [0.05, 0.1, 0.67, 0.8, 1.5])
+def test_step_sequence_measures_about_the_centre(start):
+    levels, bits, cycles = bench.step_sequence(start, 0.5)
+    states = [start]
+    for vin, bit in zip(levels, bits):
+        states.append(states[-1] + 0.5 * (vin - (1.3 if bit else 0.5)))
+    first, top, last = states[cycles[0]], states[cycles[0] + 1], states[cycles[1] + 1]
+    assert abs(first - bench.STEP_CENTRE) <= 0.2 + 1e-9
+    assert top == pytest.approx(first + 0.4) and last == pytest.approx(first)
+    assert cycles == (len(levels) - 2, len(levels) - 1)
+
+
+def test_step_sequence_for_the_usual_ramp_level_is_the_default():
+    assert bench.step_sequence(0.1, 0.5) == (bench.STEP_VIN, bench.STEP_D, bench.STEP_CYCLES)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -18,14 +18,14 @@ VDD = 1.8
 HALF = PERIOD / 2
 CYCLES = len(bench.WARMUP_D) + len(bench.PATTERN)
 # the block parameters of an integrator with no leak and no settling error
-IDEAL = {"g": 0.5, "gain_db": 200.0, "vos": -0.4e-3, "tau": 1e-12, "slew": 1e12}
+IDEAL = {"g": 0.5, "gain_db": 200.0, "vos": -0.4e-3, "tau": 1e-12, "slew": 1e12, "ramp_level": 0.1}
 
 
 def ideal_levels(vos=IDEAL["vos"], low=0.5, high=1.3, start=0.1, ratio=0.5):
-    """vout before the clock, then after each phase 2 of the deck's cycles, for an ideal integrator clipped at ground."""
+    """vout before the clock, then after each phase 2 of the deck's cycles, for an ideal integrator."""
     levels = [start]
     for vin, bit in zip(bench.WARMUP_VIN + (bench.VIN,) * len(bench.PATTERN), bench.WARMUP_D + bench.PATTERN):
-        levels.append(max(0.0, levels[-1] + ratio * (vin - (high if bit else low) + vos)))
+        levels.append(levels[-1] + ratio * (vin - (high if bit else low) + vos))
     return np.array(levels)
 
 
@@ -53,9 +53,23 @@ def test_pattern_takes_both_levels_and_both_signs():
     assert len(bench.PATTERN) == 8
 
 
+@pytest.mark.parametrize("start", [0.05, 0.1, 0.67, 0.8, 1.2])
+def test_warmup_takes_any_ramp_level_near_the_pattern_start(start):
+    levels, bits = bench.warmup(start, 0.5)
+    level = start
+    for vin, bit in zip(levels, bits):
+        level += 0.5 * (vin - (1.3 if bit else 0.5))
+    assert abs(level - bench.PATTERN_START) <= 0.2 + 1e-9
+    assert (levels[-1], bits[-1]) == (1.3, 1)
+
+
+def test_warmup_for_the_usual_ramp_level_is_the_default():
+    assert bench.warmup(0.1, 0.5) == (bench.WARMUP_VIN, bench.WARMUP_D)
+
+
 def test_ideal_states_stay_in_range():
-    # from where the supply ramp leaves vout, 0.02 V in the model bench's transistor run, to 0.8 V
-    for start in (0.02, 0.1, 0.2, 0.8):
+    # from where the supply ramp leaves vout, 0.02 V in the model bench's transistor run, to 0.2 V
+    for start in (0.02, 0.1, 0.2):
         compared = ideal_levels(start=start)[len(bench.WARMUP_D):]
         assert compared.min() > bench.STATE_RANGE[0] and compared.max() < bench.STATE_RANGE[1]
 

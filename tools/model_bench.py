@@ -40,14 +40,15 @@ LEAD = 1e-9
 # and every phase-2 end within 1.3 mV, but gave 5 wrong decisions at ff_cold (up to 16 mV).
 TRANSISTOR_OPTIONS = ""
 
-# step run: five down steps, three up, then one down
-# The supply ramp leaves vout anywhere from 0.05 to 0.8 V over the corners and inputs (0.8 V in
-# this deck at tt), so the down steps first clip it at ground whatever the start.
-CLIP_VIN = (0.5,) * 5
-CLIP_D = (1,) * 5
-STEP_VIN = CLIP_VIN + (1.3, 1.3, 1.3, 0.5)
-STEP_D = CLIP_D + (0, 0, 0, 1)
-STEP_CYCLES = (7, 8)
+# step run: steps of 0.4 V from the supply ramp's level to about 0.9 V, then one up and one down
+# The ramp leaves vout anywhere from 0.05 to 0.8 V over the corners, so a short run reads the
+# level first. These are the cycles for a level of about 0.1 V.
+STEP_VIN = (1.3, 1.3, 1.3, 0.5)
+STEP_D = (0, 0, 0, 1)
+STEP_CYCLES = (2, 3)
+STEP_CENTRE = 0.9
+# vin before the clock, which the ramp's level depends on
+STEP_BEFORE = 0.9
 STEP_RANGE = (0.5, 1.35)
 FINE_PERIODS = 60
 TAIL = (0.1, 0.0005)
@@ -259,6 +260,19 @@ def dc_offset_deck(header, netlist, environment, vdd):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+def lift(start, ratio, target):
+    """vin levels and D of the whole steps of g x 0.8 V that take vout from start nearest to target."""
+    count = int(round((target - start) / (ratio * (DAC_HIGH - DAC_LOW))))
+    level, bit = (DAC_HIGH, 0) if count > 0 else (DAC_LOW, 1)
+    return (level,) * abs(count), (bit,) * abs(count)
+
+
+def step_sequence(start, ratio):
+    """(vin levels, D, measured cycles) of the step run for a ramp level of start."""
+    levels, bits = lift(start, ratio, STEP_CENTRE)
+    return levels + (DAC_HIGH, DAC_LOW), bits + (0, 1), (len(levels), len(levels) + 1)
+
+
 def step_deck(header, netlist, integrator, environment, vdd, levels=STEP_VIN, bits=STEP_D, fine_cycles=STEP_CYCLES,
               title="model bench: integrator steps of 0.4 V", wave="step", nodes=("p2", "vout"), options=""):
     """The integrator from a supply ramp, vin and D set each cycle, with a breakpoint every ns in the given phase 2s."""
@@ -273,7 +287,7 @@ def step_deck(header, netlist, integrator, environment, vdd, levels=STEP_VIN, bi
         "Vsup vsup 0 PWL(0 0 2u {vdd})",
         f"Vclk clks 0 PULSE(0 {{vdd}} {CLOCK_START:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.9g} {PERIOD:.9g})",
         "Rclk clks clk 50",
-        stepped_source("Vin", "vins", levels, levels[0]),
+        stepped_source("Vin", "vins", levels, STEP_BEFORE),
         "Rin vins vin 1k",
         d_source("Vd", "ds", bits, vdd),
         "Rd ds d 1k",
@@ -426,11 +440,28 @@ def integrator_parameters(folder, files, vdd, temp, timer):
     params["vos"] = ota + switch
     timer.mark("switch term")
 
-    output = run_ngspice(folder, "step", step_deck(header, netlist, integrator, environment, vdd))
+    params["ramp_level"] = ramp_level(folder, files, vdd, temp)
+    levels, bits, cycles = step_sequence(params["ramp_level"], params["g"])
+    output = run_ngspice(folder, "step", step_deck(header, netlist, integrator, environment, vdd, levels=levels,
+                                                   bits=bits, fine_cycles=cycles))
     check_temperature(output, "step", temp)
-    params["tau"], params["slew"] = step_figures(load(folder / "step.txt", ["v(p2)", "v(vout)"]), vdd)
+    params["tau"], params["slew"] = step_figures(load(folder / "step.txt", ["v(p2)", "v(vout)"]), vdd, cycles)
     timer.mark("step")
     return params
+
+
+def ramp_level(folder, files, vdd, temp, name="ramp_level"):
+    """vout just before the clock starts, where the supply ramp leaves it."""
+    header, netlist, integrator, environment = files
+    output = run_ngspice(folder, name, step_deck(header, netlist, integrator, environment, vdd, levels=(STEP_BEFORE,),
+                                                 bits=(1,), fine_cycles=(), title="model bench: the supply ramp's level",
+                                                 wave=name, nodes=("clk", "vout")))
+    check_temperature(output, name, temp)
+    wave = load(folder / f"{name}.txt", ["v(clk)", "v(vout)"])
+    rises = crossings(wave["time"], wave["v(clk)"], vdd / 2, 1)
+    if not len(rises) or rises[0] - LEAD < wave["time"][0]:
+        raise WaveError(f"{name}.txt: no clk rise after the start of the record")
+    return float(value_at(wave["time"], wave["v(vout)"], rises[0] - LEAD))
 
 
 def block_parameters(folder, files, vdd, temp, timer):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from model_bench import (CLIP_D, CLIP_VIN, DAC_HIGH, DAC_LOW, PARAMETERS, SEED, VMID, VTH, ParseError, Timer, integrator_parameters,
+from model_bench import (DAC_HIGH, DAC_LOW, lift, PARAMETERS, SEED, VMID, VTH, ParseError, Timer, integrator_parameters,
                          phase2_ends, state_error, step_deck)
 from run_model import ModelError, run, write_params
 from trim import SimulationError, check_temperature, load, run_ngspice
@@ -17,11 +17,12 @@ from waveform import WaveError, fail, print_figures
 ROOT = Path(__file__).resolve().parents[1]
 
 VIN = 1.1
-# The step run's down steps clip vout at ground, two steps of 0.4 V lift it, and a cycle with vin
-# on the high DAC level, which steps by nothing, lets the OTA leave the clipping before the
-# compared steps.
-WARMUP_VIN = CLIP_VIN + (1.3, 1.3, 1.3)
-WARMUP_D = CLIP_D + (0, 0, 1)
+# Steps of 0.4 V take vout from where the supply ramp leaves it to about 0.8 V, and a cycle with vin
+# on the high DAC level, which steps by nothing, lets the OTA leave any clipping of the first
+# cycles before the compared steps. These are the cycles for a ramp level of 0.03 to 0.14 V.
+WARMUP_VIN = (1.3, 1.3, 1.3)
+WARMUP_D = (0, 0, 1)
+PATTERN_START = 0.8
 # the modulator's own pattern at +0.2 V, which steps by +0.3 and -0.1 V
 PATTERN = (0, 1, 1, 1, 0, 1, 1, 1)
 STATE_RANGE = (0.5, 1.3)
@@ -31,16 +32,22 @@ OPTIONS = "reltol=1e-4"
 VOS_SHIFT = 0.2e-3
 
 
-def compare_deck(header, netlist, integrator, environment, vdd):
-    return step_deck(header, netlist, integrator, environment, vdd, levels=WARMUP_VIN + (VIN,) * len(PATTERN),
-                     bits=WARMUP_D + PATTERN, fine_cycles=(), title="model step: set D pattern at +0.2 V",
+def warmup(start, ratio):
+    """vin levels and D that take vout from the ramp's level to about PATTERN_START, then the hold cycle."""
+    levels, bits = lift(start, ratio, PATTERN_START)
+    return levels + (DAC_HIGH,), bits + (1,)
+
+
+def compare_deck(header, netlist, integrator, environment, vdd, lead=(WARMUP_VIN, WARMUP_D)):
+    return step_deck(header, netlist, integrator, environment, vdd, levels=lead[0] + (VIN,) * len(PATTERN),
+                     bits=lead[1] + PATTERN, fine_cycles=(), title="model step: set D pattern at +0.2 V",
                      wave="compare", nodes=("clk", "vout"), options=OPTIONS)
 
 
-def transistor_states(wave, vdd):
+def transistor_states(wave, vdd, lead=len(WARMUP_D)):
     """(state before the first compared phase 2, state after each compared phase 2) of the integrator run."""
-    ends = phase2_ends(wave, vdd, len(WARMUP_D) + len(PATTERN) + 1, signal="v(vout)")
-    start, states = ends[len(WARMUP_D)], ends[len(WARMUP_D) + 1:]
+    ends = phase2_ends(wave, vdd, lead + len(PATTERN) + 1, signal="v(vout)")
+    start, states = ends[lead], ends[lead + 1:]
     if min(start, *states) < STATE_RANGE[0] or max(start, *states) > STATE_RANGE[1]:
         raise WaveError(f"the compared states run from {min(start, *states):.3f} to {max(start, *states):.3f} V, "
                         f"outside {STATE_RANGE[0]} to {STATE_RANGE[1]} V")
@@ -76,9 +83,11 @@ def main():
     try:
         block = integrator_parameters(folder, files, vdd, temp, timer)
 
-        output = run_ngspice(folder, "compare", compare_deck(*files, vdd))
+        lead = warmup(block["ramp_level"], block["g"])
+        output = run_ngspice(folder, "compare", compare_deck(*files, vdd, lead))
         check_temperature(output, "compare", temp)
-        start, transistor = transistor_states(load(folder / "compare.txt", ["v(clk)", "v(vout)"]), vdd)
+        start, transistor = transistor_states(load(folder / "compare.txt", ["v(clk)", "v(vout)"]), vdd,
+                                              len(lead[1]))
         timer.mark("compared run")
 
         params = model_parameters(block, start)
