@@ -143,14 +143,15 @@ def step_wave(taus, slews, steps=(0.4, -0.4), grid=0.25e-9):
     return {"time": time, "v(p2)": p2, "v(vout)": vout, "cycle": cycle}
 
 
-@pytest.mark.parametrize("start", [0.05, 0.1, 0.67, 0.8, 1.5])
-def test_step_sequence_measures_about_the_centre(start):
+@pytest.mark.parametrize("start", [0.05, 0.1, 0.52, 0.65, 0.67, 0.8, 0.95, 1.5])
+def test_step_sequence_measures_inside_the_range(start):
     levels, bits, cycles = bench.step_sequence(start, 0.5)
     states = [start]
     for vin, bit in zip(levels, bits):
         states.append(states[-1] + 0.5 * (vin - (1.3 if bit else 0.5)))
     first, top, last = states[cycles[0]], states[cycles[0] + 1], states[cycles[1] + 1]
-    assert abs(first - bench.STEP_CENTRE) <= 0.2 + 1e-9
+    assert bench.STEP_FROM - 1e-9 <= first < bench.STEP_FROM + 0.4
+    assert bench.STEP_RANGE[0] < first and top < bench.STEP_RANGE[1]
     assert top == pytest.approx(first + 0.4) and last == pytest.approx(first)
     assert cycles == (len(levels) - 2, len(levels) - 1)
 

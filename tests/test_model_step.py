@@ -53,13 +53,14 @@ def test_pattern_takes_both_levels_and_both_signs():
     assert len(bench.PATTERN) == 8
 
 
-@pytest.mark.parametrize("start", [0.05, 0.1, 0.67, 0.8, 1.2])
-def test_warmup_takes_any_ramp_level_near_the_pattern_start(start):
+@pytest.mark.parametrize("start", [0.05, 0.1, 0.52, 0.65, 0.67, 0.8, 0.95, 1.2])
+def test_warmup_takes_any_ramp_level_into_the_state_range(start):
     levels, bits = bench.warmup(start, 0.5)
     level = start
     for vin, bit in zip(levels, bits):
         level += 0.5 * (vin - (1.3 if bit else 0.5))
-    assert abs(level - bench.PATTERN_START) <= 0.2 + 1e-9
+    assert bench.PATTERN_FROM - 1e-9 <= level < bench.PATTERN_FROM + 0.4
+    assert bench.STATE_RANGE[0] < level and level + 0.3 < bench.STATE_RANGE[1]
     assert (levels[-1], bits[-1]) == (1.3, 1)
 
 

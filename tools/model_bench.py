@@ -40,13 +40,14 @@ LEAD = 1e-9
 # and every phase-2 end within 1.3 mV, but gave 5 wrong decisions at ff_cold (up to 16 mV).
 TRANSISTOR_OPTIONS = ""
 
-# step run: steps of 0.4 V from the supply ramp's level to about 0.9 V, then one up and one down
+# step run: steps of 0.4 V from the supply ramp's level to 0.52 to 0.92 V, then one up and one down
 # The ramp leaves vout anywhere from 0.05 to 0.8 V over the corners, so a short run reads the
 # level first. These are the cycles for a level of about 0.1 V.
 STEP_VIN = (1.3, 1.3, 1.3, 0.5)
 STEP_D = (0, 0, 0, 1)
 STEP_CYCLES = (2, 3)
-STEP_CENTRE = 0.9
+# lowest start of the measured up step, which keeps both steps inside STEP_RANGE
+STEP_FROM = 0.52
 # vin before the clock, which the ramp's level depends on
 STEP_BEFORE = 0.9
 STEP_RANGE = (0.5, 1.35)
@@ -260,16 +261,16 @@ def dc_offset_deck(header, netlist, environment, vdd):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def lift(start, ratio, target):
-    """vin levels and D of the whole steps of g x 0.8 V that take vout from start nearest to target."""
-    count = int(round((target - start) / (ratio * (DAC_HIGH - DAC_LOW))))
+def lift(start, ratio, low):
+    """vin levels and D of the whole steps of g x 0.8 V that take vout from start into [low, low + g x 0.8 V)."""
+    count = int(np.ceil((low - start) / (ratio * (DAC_HIGH - DAC_LOW))))
     level, bit = (DAC_HIGH, 0) if count > 0 else (DAC_LOW, 1)
     return (level,) * abs(count), (bit,) * abs(count)
 
 
 def step_sequence(start, ratio):
     """(vin levels, D, measured cycles) of the step run for a ramp level of start."""
-    levels, bits = lift(start, ratio, STEP_CENTRE)
+    levels, bits = lift(start, ratio, STEP_FROM)
     return levels + (DAC_HIGH, DAC_LOW), bits + (0, 1), (len(levels), len(levels) + 1)
 
 

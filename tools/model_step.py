@@ -17,12 +17,12 @@ from waveform import WaveError, fail, print_figures
 ROOT = Path(__file__).resolve().parents[1]
 
 VIN = 1.1
-# Steps of 0.4 V take vout from where the supply ramp leaves it to about 0.8 V, and a cycle with vin
+# Steps of 0.4 V take vout from where the supply ramp leaves it to 0.52 to 0.92 V, and a cycle with vin
 # on the high DAC level, which steps by nothing, lets the OTA leave any clipping of the first
 # cycles before the compared steps. These are the cycles for a ramp level of 0.03 to 0.14 V.
 WARMUP_VIN = (1.3, 1.3, 1.3)
 WARMUP_D = (0, 0, 1)
-PATTERN_START = 0.8
+PATTERN_FROM = 0.52
 # the modulator's own pattern at +0.2 V, which steps by +0.3 and -0.1 V
 PATTERN = (0, 1, 1, 1, 0, 1, 1, 1)
 STATE_RANGE = (0.5, 1.3)
@@ -33,8 +33,8 @@ VOS_SHIFT = 0.2e-3
 
 
 def warmup(start, ratio):
-    """vin levels and D that take vout from the ramp's level to about PATTERN_START, then the hold cycle."""
-    levels, bits = lift(start, ratio, PATTERN_START)
+    """vin levels and D that take vout from the ramp's level to PATTERN_FROM or up to 0.4 V above, then the hold cycle."""
+    levels, bits = lift(start, ratio, PATTERN_FROM)
     return levels + (DAC_HIGH,), bits + (1,)
 
 
