@@ -50,7 +50,9 @@ STEP_CYCLES = (2, 3)
 STEP_FROM = 0.52
 # vin before the clock, which the ramp's level depends on
 STEP_BEFORE = 0.9
-STEP_RANGE = (0.5, 1.35)
+# Under the planted DAC slip each up step is 0.35 V, so a lifted start can sit 0.05 V a lift lower
+# than the 0.52 V above, and the range reaches down to 0.4 V to keep that run measurable.
+STEP_RANGE = (0.4, 1.35)
 FINE_PERIODS = 60
 TAIL = (0.1, 0.0005)
 SLEW_WINDOW = 5e-9

@@ -25,7 +25,10 @@ WARMUP_D = (0, 0, 1)
 PATTERN_FROM = 0.52
 # the modulator's own pattern at +0.2 V, which steps by +0.3 and -0.1 V
 PATTERN = (0, 1, 1, 1, 0, 1, 1, 1)
-STATE_RANGE = (0.5, 1.3)
+# The pattern keeps the true states within 0.52 to 1.25 V. Under the planted DAC slip they drift
+# down by 0.05 V every four steps and start up to 0.05 V a lift lower, so the range reaches down to
+# 0.35 V to keep that run measurable.
+STATE_RANGE = (0.35, 1.3)
 # At ngspice's default reltol the eight steps drifted 0.16 mV from a run at 1e-5 (tt), three times
 # the model's own difference, against 0.01 mV at 1e-4, which the trim bench's integrator uses too.
 OPTIONS = "reltol=1e-4"
