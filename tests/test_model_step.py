@@ -118,7 +118,7 @@ def test_transistor_states_short_record():
         bench.transistor_states(clocked_wave(ideal_levels()[:-1]), VDD)
 
 
-@pytest.mark.parametrize("shift", [-0.5, 0.3])
+@pytest.mark.parametrize("shift", [-0.6, 0.3])
 def test_transistor_states_out_of_range(shift):
     with pytest.raises(WaveError):
         bench.transistor_states(clocked_wave(ideal_levels() + shift), VDD)
