@@ -93,7 +93,7 @@ crossings: layout
 SWEEP_SAMPLES ?= 20
 
 chop-sweep: layout
-	signoff sim $(CONFIG) chop_sweep --corner tt --samples $(SWEEP_SAMPLES) --out build/chop-sweep
+	signoff sim sweeps/leotrim_chop_sweep.toml chop_sweep --corner tt --samples $(SWEEP_SAMPLES) --out build/chop-sweep
 	$(PYTHON) tools/chop_offset.py --list build/chop-sweep > build/chop-sweep/cases.txt
 	@echo "every case: build/chop-sweep/cases.txt"
 
