@@ -69,9 +69,47 @@ Corners
      - 125 C
      - high
      - passives against transistors
+   * - sf_cold
+     - sf
+     - 1.62 V
+     - -40 C
+     - high
+     - skewed process, slow nfet at the cold, low-supply end
+   * - fs_hot
+     - fs
+     - 1.98 V
+     - 125 C
+     - low
+     - skewed process, slow pfet at the hot, high-supply end
 
 Results
 -------
+
+The skewed corners were added with the chop circuit and have been run with the ones bench only,
+after the latch pacing was made dense and trtol=4 (ones, extracted core, chop circuit, swap low):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - sf_cold
+     - fs_hot
+   * - ones density at +0.2 V
+     - 0.750
+     - 0.750
+   * - wrong decisions of 273
+     - 0
+     - 0
+   * - worst contradiction below the 10 mV threshold
+     - 5.3 mV
+     - 0 mV
+   * - power
+     - 0.155 mW
+     - 0.209 mW
+
+Before the chop circuit, the old pacing at sf_cold gave no wrong decision either, with a worst
+contradiction of 4.2 mV on the extracted core and 9.2 mV with the OTA as a schematic (4.8 mV with
+the dense pacing). The figures below are of the circuit before the chop mode.
 
 Each figure is from one run of the bench named in its row at the corner of its column. The OTA's
 gain is the lowest of vout = 0.5, 0.9 and 1.3 V, and its phase margin the lower of phases 1 and
