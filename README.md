@@ -99,7 +99,7 @@ failed stands in `signoff/pending`, the list of open items.
 
 | folder | contents |
 |---|---|
-| ip/ | one hand-written SPICE subcircuit a file: ota, trimdac, network (switches and capacitors), integrator, comparator, clkgen, leotrim (top level) |
+| ip/ | one hand-written SPICE subcircuit a file: ota, trimdac, network (switches, capacitors and the chop select), integrator, comparator, clkgen (with the swap retiming and phase muxes), leotrim (top level) |
 | layout/ | the Magic Tcl script that draws the core leotrim_ota from the kit's device generators |
 | model/ | the real-number model of the modulator (SystemVerilog, Icarus) and its testbench |
 | rtl/ | the sinc2 decimator (synthesisable SystemVerilog) |
@@ -109,4 +109,5 @@ failed stands in `signoff/pending`, the list of open items.
 | tests/ | tests of the scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the limits (a locked copy), the configuration and the open items |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` |
+| sweeps/ | the configuration of the chopped offset's wide sweep, run by `make chop-sweep` |
 | doc/ | datasheet, design review, design failure notes |
