@@ -7,12 +7,18 @@ distinguishing figure is an input offset of at most 0.8 mV over that range after
 27 C. The trim DAC steps its input-referred offset by a ratio of two references and two currents,
 so the step tracks the input pair's transconductance over temperature.
 
+A global chop mode goes beyond that. With the `swap` pin high, Cs takes the DAC level in phase 1
+and vin in phase 2, which changes the sign of the signal but not of the offset, and the DAC select
+and dout are inverted to match. The mean of one word from each state cancels the offset of the
+whole modulator, the OTA's and the switches' alike, to about 16 uV. With swap held low the
+modulator works as before.
+
 ```
- vin ───S1 φ1d──┐                 ┌────── Ci 2 pF ──────┐
- ref13 ─S2 φ2d·D─┤── Cs 1 pF ──┬── S4 φ2 ── vg ──(−)        │
- ref05 ─S2 φ2d·D̄─┘             └── S3 φ1 ── ref06 ─(+) OTA ─┴── vout ─(+) StrongARM ── SR ── D ── dout
-                                             trim DAC ▲      ref09 ──(−)      ▲ φ1
- clk ── non-overlapping clock generator ── φ1, φ1d, φ2, φ2d and their complements
+ vin ───S1 pvin───┐                    ┌────── Ci 2 pF ──────┐
+ ref13 ─S2 pdac·(D⊕s)─┤── Cs 1 pF ──┬── S4 φ2 ── vg ──(−)        │
+ ref05 ─S2 pdac·¬(D⊕s)┘             └── S3 φ1 ── ref06 ─(+) OTA ─┴── vout ─(+) StrongARM ── SR ── D ─⊕ s── dout
+                                                trim DAC ▲      ref09 ──(−)      ▲ φ1
+ clk, swap ── non-overlapping clock generator ── φ1, φ2, pvin, pdac (φ1d and φ2d as s selects), s
 ```
 
 ## Results
