@@ -166,7 +166,7 @@ not built yet. They stand in the list of open items and have no fix here.
      - The trimmed offset was measured at 1.8 V only, while S3 and S4's charge moves the switch term by about 0.15 mV toward each supply end.
      - medium
      - The trim bench keeps the code chosen at 27 C and 1.8 V and evaluates it at 1.62 and 1.98 V too, over -40 to 125 C, and ``offset_trimmed_mv`` is the worst over both ranges. With the old switches seed 1 reached 0.546 mV at 1.62 V, a margin under 0.3 mV, so S3 and S4 were rebalanced (R28).
-     - ``offset_trimmed`` over 20 seeds. Seeds 1 and 2 give 0.124 and 0.079 mV with the new switches, against 0.546 and 0.490 mV with the old (trim, tt, extracted core); the bench prints each supply's worst.
+     - ``offset_trimmed`` over 20 seeds: 0.218 mV worst over both ranges with the new switches (0.177, 0.194 and 0.218 mV worst at 1.62, 1.8 and 1.98 V), where seeds 1 and 2 gave 0.546 and 0.490 mV with the old ones (trim, tt, extracted core); the bench prints each supply's worst.
    * - R22
      - Coarse latch pacing let wrong decisions through at sf, 1.62 V, -40 C.
      - medium
