@@ -24,56 +24,63 @@ modulator works as before.
 ## Results
 
 Figures at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold
-(1.98 V, -40 C) and ff_hot (1.98 V, 125 C). Where the value is the worst over the corners, the run
-names the corner that gave it. The OTA core is drawn, and every bench that holds it simulates its
-extracted netlist. The other blocks are schematics with estimated wire loads. The extracted column
-is from the CI run of `signoff run`.
+(1.98 V, -40 C) and ff_hot (1.98 V, 125 C), from the CI run of `signoff run` on a clean clone.
+Where the value is the worst over the corners, the run names the corner that gave it. The OTA core
+is drawn, and every bench that holds it simulates its extracted netlist. The network, comparator
+and clock generator are schematics with estimated wire loads. Every figure is with swap held low
+unless the row is a chop row.
 
-| row | limit | schematic | extracted core | run |
-|---|---|---|---|---|
-| OTA DC gain under the integrator's load, lowest of vout = 0.5, 0.9, 1.3 V | at least 60 dB | 76.4 dB | 76.2 dB | ota_ac, ff_hot |
-| OTA DC gain at 1.62 V, fast and hot (own row) | at least 60 dB | 74.4 dB | 74.1 dB | ota_ac, ff_hot at 1.62 V |
-| phase margin in the integrator's feedback, lower of both phases | at least 55 deg | 72.5 deg | 69.4 deg | ota_loop, ff_hot |
-| integrator settling to 0.1 % of a 0.4 V step | at most 150 ns | 118.7 ns | 118.9 ns | settling, ss_cold |
-| input offset after a 27 C trim, -40 to 125 C, 20 seeds | within 0.8 mV | 0.34 mV (Rz 30 um) | 0.36 mV | trim, tt |
-| untrimmed offset, sigma of 20 seeds | reported | 1.02 mV (Rz 30 um) | 1.14 mV | trim, tt |
-| ones density at +0.2 V over 256 cycles | 0.73 to 0.77 | 0.750 at tt (Rz 30 um) | 0.750 at every corner | ones |
-| wrong comparator decisions (own row) | 0 | 0 at tt (Rz 30 um) | 0 at every corner | ones, transfer |
-| worst density error at -0.3, 0 and +0.3 V | at most 0.02 | | 0 | transfer, tt |
-| power while converting | at most 0.3 mW | 0.174 mW (Rz 30 um) | 0.178 mW | ones, tt |
-| OTA input noise at 10 kHz, estimated from .noise (stretch) | below 40 nV/rtHz | 52.6 nV/rtHz, not met | 53.1 nV/rtHz, not met | ota_noise, tt |
-| SNDR in 4 kHz at -6 dBFS, 1 kHz (model, each corner's parameters) | at least 60 dB | | 64.1 dB (ff_cold), 65.7 dB at tt | model |
-| model against transistors, ones density at +0.2 V | within 0.01 | | 0 at every corner | model |
-| model state against the transistor run's, 256 cycles (own row) | at most 25 mV | | 6.1 mV (tt) | model |
-| decimator: failed checks, unknown outputs after reset | 0, 0 | | 0, 0 | decimator (Icarus, model bitstream) |
-| routed decimator: violations, worst slack slow and fast | 0, at least 0 ns | | 0; 0.77 ns and 0.25 ns (hold) | flow (OpenROAD, sky130hd) |
+| row | limit | figure | run |
+|---|---|---|---|
+| OTA DC gain under the integrator's load, lowest of vout = 0.5, 0.9, 1.3 V | at least 60 dB | 76.2 dB | ota_ac, ff_hot |
+| OTA DC gain at 1.62 V, fast and hot (own row) | at least 60 dB | 74.1 dB | ota_ac, ff_hot at 1.62 V |
+| phase margin in the integrator's feedback, lower of both phases | at least 55 deg | 69.4 deg | ota_loop, ff_hot |
+| integrator settling to 0.1 % of a 0.4 V step | at most 150 ns | 116.7 ns | settling, ss_hot |
+| input offset after a 27 C, 1.8 V trim, -40 to 125 C and 1.62 to 1.98 V, 20 seeds | within 0.8 mV | 0.218 mV | trim, tt |
+| untrimmed offset, sigma of 20 seeds | reported | 1.14 mV | trim, tt |
+| ones density at +0.2 V over 256 cycles | 0.73 to 0.77 | 0.750 to 0.754 (0.754 at ss_hot) | ones |
+| wrong comparator decisions (own rows) | 0 | 0 at every corner | ones, transfer, model, chop |
+| worst density error at -0.3, 0 and +0.3 V | at most 0.02 | 0 | transfer, tt |
+| power while converting | at most 0.3 mW | 0.178 mW | ones, tt |
+| OTA input noise at 10 kHz, estimated from .noise (stretch) | below 40 nV/rtHz | 53.1 nV/rtHz at tt, 58.4 at ff_hot, not met | ota_noise |
+| SNDR in 4 kHz at -6 dBFS, 1 kHz (model, each corner's parameters) | at least 60 dB | 64.8 dB (tt) | model |
+| model against transistors, ones density at +0.2 V | within 0.01 | 0 at every corner | model |
+| model state against the transistor run's, 256 cycles (own row) | at most 25 mV | 6.8 mV (tt) | model |
+| model state against a transistor integrator, eight set steps (own row) | at most 0.4 mV | 0.098 mV (ff_hot) | model_step |
+| decimator: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | decimator (Icarus, model bitstream) |
+| routed decimator: violations, worst slack slow and fast | 0, at least 0 ns | 0; 0.77 ns and 0.25 ns (hold) | flow (OpenROAD, sky130hd) |
+| non-overlap of the switch phases, both chop states (own rows) | 4 to 15 ns | 4.77 to 12.36 ns | clkgen, ff_cold and ss_hot |
+| swap retiming errors (own row) | 0 | 0 at every corner | clkgen |
+| chopped offset, no mismatch, vin through 50 ohm and 1 kohm (own row) | within 20 uV | 11.7 uV (ss_cold) | chop_offset |
+| chopped offset, 20 seeds, kept code, -40, 27 and 125 C (own row) | within 20 uV | 16.4 uV | trim, tt |
+| chopped run: density error in either state, recovery after the swap (own rows) | at most 0.02, at most 4 cycles | 0, 0 | chop, tt |
 
-The extracted column is from the CI run on a clean clone. The model rows are figures of the
-model with each corner's parameters, taken from block runs on the extracted OTA, and of the
-transistor run it is compared with. The decimator rows are of its logic in Icarus and of its
-routed netlist. The schematic column is from single
-runs of each bench, and the runs marked "Rz 30 um" were made before Rz was lengthened from 30
-to 34 um, which changes only the loop's dynamics. The two untrimmed sigmas are different draws of the
-same 20 seeds, because the extracted netlist orders its devices differently, and the compacted
-drawing reordered them again (0.65 mV on the previous drawing). signoff's own
-table labels the rows of this configuration "on the schematic", although the OTA in every one
-of these runs is the merged extraction (the cells file of each run says so).
+The model rows are figures of the model with each corner's parameters, taken from block runs on
+the extracted OTA, and of the transistor run it is compared with. The decimator rows are of its
+logic in Icarus and of its routed netlist. signoff's own table labels the rows of this
+configuration "on the schematic", although the OTA in every one of these runs is the merged
+extraction (the cells file of each run says so).
 
 The drawn core alone (`signoff run signoff/leotrim_ota.toml`) passes DRC, LVS and the phase-margin
-row at every corner, and is 27,208 um2 (0.027 mm2). Its planted fault, Rz drawn a tenth as long, fails that row
-at every corner (43.4 deg at ff_hot). Phase margin on the extracted core (ota_loop, CI run):
+row at every corner, and is 27,208 um2 (0.027 mm2). Its planted fault, Rz drawn a tenth as long,
+fails that row at every corner (43.4 deg at ff_hot, CI run). Phase margin on the extracted core
+(ota_loop, CI run):
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| phase margin | 80.6 deg | 90.2 deg | 82.2 deg | 77.1 deg | 69.4 deg |
+| phase margin | 79.5 deg | 90.2 deg | 82.2 deg | 76.3 deg | 69.4 deg |
 
-The whole CI run, which now also holds the model bench and its fault, the decimator and its
-flow, used 9,331 s of user and 77 s of system CPU (157 CPU-minutes) in 4,335 s of wall time on 8
-cores with signoff at three jobs. That is over the budget of 150 CPU-minutes, an open item
-(ci_cpu in signoff/pending). Settling at ss_hot, the plan's corner for it, is 96.7 ns (settling, CI run).
+The planted circuit faults are caught as well: the clock generator's phase 2 gated by the raw
+phase 1 (nonoverlap, -10.6 ns at ss_cold), the low DAC level wired to ref06 (model_step, 100.0 mV
+at every corner), the DAC select not inverted in the swapped state (chop_recovery, 80 cycles), and
+a decimator difference one sample short (decimator_bench, 165 failures).
 
-The datasheet has the pins, the timing and the trim procedure. Every row that
-is not met and every part not built yet stands in `signoff/pending`.
+The whole CI run used 8,460 s of CPU (141 CPU-minutes) in 3,088 s of wall time on 8 cores with
+signoff at three jobs, within the budget of 150 CPU-minutes. The ones bench at tt, run first by
+`make demo`, took 244 s of it, which gives the scale for a machine of another speed.
+
+The datasheet has the pins, the timing, the trim procedure and the chop mode. Every row that is
+not met and every part not built yet stands in `signoff/pending`.
 
 ## Use
 
@@ -92,6 +99,9 @@ netlist that the benches simulate, and `make layout-png` draws doc/layout.png fr
 (`MODEL_PARAMS=...`, by default the nominal tt file in tests/cases/). `make crossings` runs each block's shortest bench at the crossings of the supply, process,
 temperature and passive ranges that no sign-off corner holds (outside CI, about 85 CPU-minutes),
 and `make plots` redraws the datasheet's curves. The record "Crossings of the corners" gives the figures.
+`make chop-sweep SWEEP_SAMPLES=20` runs the chopped offset over the three supplies, code 0 and the
+kept trim code, both source impedances and three temperatures for each mismatch seed (outside CI,
+about 14 CPU-minutes a seed), and lists every case in build/chop-sweep/cases.txt.
 
 The project needs these tools on the machine: ngspice, Magic and netgen, Icarus Verilog 13,
 Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout (`$PYTHON_EXE` with its
