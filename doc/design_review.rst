@@ -122,7 +122,7 @@ failing case, its severity, the fix now in the design, and the bench or run that
      - A circuit fault in ota.spice is hidden once the OTA is simulated from its layout.
      - high
      - The circuit fault patches the clock generator, which is still simulated as a schematic. The layout fault draws Rz a tenth as long.
-     - The [[fault]] entries: the clock generator's phase 2 gated by the raw phase 1 fails ``nonoverlap`` (-5.4 ns at tt); the short Rz fails ``ota_pm`` (36.6 deg at ff_hot, extracted).
+     - The [[fault]] entries: the clock generator's phase 2 gated by the raw phase 1 fails ``nonoverlap`` (-5.4 ns at tt); the short Rz fails ``ota_pm`` (43.4 deg at ff_hot, extracted, CI run on the present drawing).
    * - R17
      - The OTA benches load the OTA with a copy of the integrator's network.
      - medium
@@ -161,7 +161,7 @@ not built yet. They stand in the list of open items and have no fix here.
      - The planted DAC slip reran the whole model bench, with its 272-cycle transistor run, at five corners: about a fifth of CI's CPU.
      - high
      - A short bench of our own, ``model_step``, takes the model's parameters from the same block runs and compares the model's integrator state with a transistor integrator's over eight set steps at +0.2 V (D = 0111 0111). Its row holds the largest difference to 0.4 mV, half of what a model offset 0.2 mV wrong leaves. The DAC fault now targets it.
-     - ``model_step`` at every corner: 0.049 to 0.078 mV, and 0.788 to 0.797 mV with vos moved by 0.2 mV (model_step, extracted core, before the chop logic). The DAC fault reads 100.0 mV at tt on the chop circuit. CI's CPU is printed in its log with the ones bench's beside it (the datasheet's cost section).
+     - ``model_step`` at every corner: 0.049 to 0.078 mV, and 0.788 to 0.797 mV with vos moved by 0.2 mV (model_step, extracted core, before the chop logic). The DAC fault reads 100.0 mV at tt on the chop circuit. CI's log prints its CPU with the ones bench's beside it: 141 CPU-minutes in all, 244 s for the demo's ones run at tt (the datasheet's cost section).
    * - R21
      - The trimmed offset was measured at 1.8 V only, while S3 and S4's charge moves the switch term by about 0.15 mV toward each supply end.
      - medium
@@ -171,12 +171,12 @@ not built yet. They stand in the list of open items and have no fix here.
      - Coarse latch pacing let wrong decisions through at sf, 1.62 V, -40 C.
      - medium
      - A breakpoint every 0.25 ns from 2.5 ns before p1 rises to 1.25 ns after, and trtol=4, since at the default the clock generator's long-L stages let p1 drift by up to 3 ns from cycle to cycle and the window missed it. sf_cold and fs_hot are corners of ``make crossings``, where ``decision_errors_ones`` holds.
-     - ones at sf_cold, fs_hot and ss_cold: no wrong decision, 0.750 (extracted core, chop circuit). On the circuit before chop the old pacing gave no wrong decision at sf_cold either, with the worst contradiction 9.2 mV against 4.8 mV with the new pacing (schematic OTA). A 40-cycle ones run at tt costs 1.30 times the old pacing's CPU (two pairs side by side).
+     - ones at sf_cold, fs_hot and ss_cold: no wrong decision, 0.750 (extracted core, chop circuit), and none at the five corners in the CI run. On the circuit before chop the old pacing gave no wrong decision at sf_cold either, with the worst contradiction 9.2 mV against 4.8 mV with the new pacing (schematic OTA). A 40-cycle ones run at tt costs 1.30 times the old pacing's CPU (two pairs side by side).
    * - R23
      - The datasheet's per-corner table of the model's parameters had no rows.
      - low
      - Filled from the model bench at each corner, each column naming its run.
-     - The datasheet's model section.
+     - The datasheet's model section, from the CI run.
    * - R24
      - The model's leak pulled toward the transistor run's own mean state.
      - low
@@ -186,7 +186,7 @@ not built yet. They stand in the list of open items and have no fix here.
      - Two figures for the one planted layout fault.
      - low
      - One figure, from the fault's CI run on the present drawing.
-     - The fault's entry in CI's log, quoted in the README and the datasheet.
+     - The fault's entry in CI's log: 43.4 deg at ff_hot (5 corners from 43.4 to 50.8 deg), quoted in the README.
    * - R26
      - The plan said the load mirror is interdigitated, while it is drawn side by side, and the unit tails sit grouped 8-4-2-1.
      - low
@@ -201,7 +201,7 @@ not built yet. They stand in the list of open items and have no fix here.
      - The two states' switch charge differs with the source impedance behind Cs's bottom plate.
      - high
      - S3 and S4 are mirror images: one 2 um nfet each, with a 0.5 um dummy on the floating plate. The lvt pfets are gone, because their charge split with the source impedance grew with a fast process and with temperature, which chop cannot cancel. The top-plate switches are single nfets, since they switch at 0.6 V, and S1 and S2 stay transmission gates.
-     - ``offset_chop`` at every corner through 50 ohm and 1 kohm: 0.5 to 11.7 uV, against 69.8 uV at ff_hot through 1 kohm with the old switches (chop_offset, extracted core). The attempts are in the failure note on the switch charge.
+     - ``offset_chop`` at every corner through 50 ohm and 1 kohm: at most 11.7 uV (ss_cold, CI run), against 69.8 uV at ff_hot through 1 kohm with the old switches (chop_offset, extracted core). ``offset_chop_seeds``: 6.3 to 16.4 uV over 20 seeds (trim, tt, CI run). The attempts are in the failure note on the switch charge.
    * - R29
      - A 5 uV model target sits under the gain error, the dead band and the spread of one chopped word.
      - medium
@@ -216,7 +216,7 @@ not built yet. They stand in the list of open items and have no fix here.
      - The chop rows as first planned cost 46 to 158 CPU-minutes against 27 freed.
      - high
      - In CI the trim bench runs one integrator deck a temperature that steps through the three supplies and a swapped stretch, and chop_offset runs two 17-cycle decks a corner. The wide sweep is ``make chop-sweep``, outside CI.
-     - CI's CPU in its log, within 150 CPU-minutes (the datasheet's cost section).
+     - CI's CPU in its log: 141 CPU-minutes for the whole run on a clean clone, with 2,819 s for the trim bench's 20 seeds in a separate run (the datasheet's cost section).
    * - R32
      - A long modulator run on the schematic stopped with "timestep too small".
      - medium
@@ -226,4 +226,4 @@ not built yet. They stand in the list of open items and have no fix here.
      - ``make demo``, the README's first command, failed on a fresh clone.
      - high
      - The demo builds the layout it simulates, and CI runs ``make demo`` and then ``make test`` on its fresh clone.
-     - CI's log.
+     - CI's log: ``make demo`` and then ``make test`` on a clean clone, both configurations SIGNOFF PASS.
