@@ -112,7 +112,7 @@ failing case, its severity, the fix now in the design, and the bench or run that
      - A CI run took 148 CPU-minutes and one 272-cycle run 207 s alone; transfer was the critical path.
      - high
      - Breakpoints only around p1's edges, measured per corner in a pre-run; fine steps in the settling bench only while vout settles; trim integrator runs of 9 cycles in place of 17; time-outs that fit a 2-core machine.
-     - A ones run at tt at 0.60 of the old pacing's CPU time side by side (about 124 s scaled, against 120 s, an open item). Settling at 0.135 and one trim seed at 0.66 of their old CPU time, side by side, with their figures within the numerical error of the old runs (settling and trim, tt, schematic). The CI log prints its total, since signoff's logs hold no CPU time per run: 157 CPU-minutes for the whole CI run on a clean clone with the model, decimator and flow, over the budget of 150, an open item (ci_cpu). The ones run stays an open item after three recorded attempts (pacing around p1's edges, kept; a 20 ns step limit, 3.5 % less CPU; three latch breakpoints in place of five, 3 % less CPU and one wrong decision).
+     - A ones run at tt at 0.60 of the old pacing's CPU time side by side (about 124 s scaled, against 120 s, an open item). Settling at 0.135 and one trim seed at 0.66 of their old CPU time, side by side, with their figures within the numerical error of the old runs (settling and trim, tt, schematic). The CI log prints its total, since signoff's logs hold no CPU time per run: 157 CPU-minutes for the whole CI run on a clean clone with the model, decimator and flow, over the budget of 150 on the machine that ran it; after R20 and with the chop mode the CI run used 141 CPU-minutes on this machine, within it. The ones run stays an open item after three recorded attempts (pacing around p1's edges, kept; a 20 ns step limit, 3.5 % less CPU; three latch breakpoints in place of five, 3 % less CPU and one wrong decision).
    * - R15
      - A layout extracted finger by finger doubles the devices that every clocked run simulates.
      - high
