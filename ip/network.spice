@@ -17,20 +17,19 @@ xs1n vin pvin csl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * lvt so the gate conducts at 0.9 V from 1.62 V
 xs1p vin pvinb csl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* S2, the 1-bit DAC level onto Cs in phase 2
+* S2, the 1-bit DAC level onto Cs on its delayed phase (phase 2, or phase 1 when swapped)
 xs2hn ref13 sel13 csl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2hp ref13 sel13b csl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs2ln ref05 sel05 csl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2lp ref05 sel05b csl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * S3, Cs top plate to ref06 in phase 1 (early phase)
-* small: 0.6 V node, nfet does the work; Ron*Cs about 1.5 ns at ss_cold
-* That was at 1 um with an lvt pfet beside it. The pfet is gone, because its channel charge here
-* grows fast with temperature and splits with the source impedance, which chop could not cancel,
-* and the nfet is 2 um to keep the settling at ss_cold.
+* nfet alone at the 0.6 V node, 2 um for the settling at ss_cold
+* An lvt pfet beside it took charge that grew with temperature and split with the source
+* impedance, which chop could not cancel.
 xs3n csr p1 ref06 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* A quarter-size dummy on the floating plate leaves the least change with the source impedance;
-* a half-size one left 18 uV through 1 kOhm at ff_hot, a full-size one 50 uV.
+* Quarter-size dummy on the floating plate, which leaves the least change with the source
+* impedance: a half-size one left 18 uV through 1 kOhm at ff_hot, a full-size one 50 uV.
 xs3dn csr p1b csr vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * S4, Cs top plate to the summing node in phase 2 (early phase), a mirror image of S3
