@@ -101,11 +101,11 @@ after the latch pacing was made dense and trtol=4 (ones, extracted core, chop ci
      - 0
      - 0
    * - worst contradiction below the 10 mV threshold
-     - 5.3 mV
-     - 0 mV
+     - 4.8 mV
+     - 6.0 mV
    * - power
      - 0.155 mW
-     - 0.209 mW
+     - 0.210 mW
 
 Before the chop circuit, the old pacing at sf_cold gave no wrong decision either, with a worst
 contradiction of 4.2 mV on the extracted core and 9.2 mV with the OTA as a schematic (4.8 mV with

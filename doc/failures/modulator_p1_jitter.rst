@@ -19,4 +19,4 @@ cycle with trtol=1 (at 1.6 times the points), within 0.4 ns of 29.5 ns with trto
 between 29.85 and 30.18 ns with trtol=4, at 1.09 times the points. pace.inc now sets trtol=4.
 With it and the gated NAND retiming latch, the ones run gave no wrong decision and a density of
 0.750 at sf_cold, ss_cold and fs_hot (ones, extracted core), the worst contradiction at sf_cold
-being 5.3 mV.
+being 4.8 mV.
