@@ -10,7 +10,8 @@ so the step tracks the input pair's transconductance over temperature.
 A global chop mode goes beyond that. With the `swap` pin high, Cs takes the DAC level in phase 1
 and vin in phase 2, which changes the sign of the signal but not of the offset, and the DAC select
 and dout are inverted to match. The mean of one word from each state cancels the offset of the
-whole modulator, the OTA's and the switches' alike, to about 16 uV. With swap held low the
+whole modulator, the OTA's and the switches' alike, to 16.4 uV or less over 20 mismatch seeds
+(trim bench, tt, CI run). With swap held low the
 modulator works as before.
 
 ```
