@@ -13,9 +13,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from trim import (CODES, SUPPLY_ENDS, SWITCH_TEMPS, Segment, SimulationError, capacitor_ratio,
-                  check_supply, check_temperature, chopped_offset, code_name, dc_codes_deck, first_shift, has_swap,
-                  integrator_run, kept_code, load, run_ngspice, supply_name, switch_term)
+from trim import (SUPPLY_ENDS, SWITCH_TEMPS, Segment, SimulationError, capacitor_ratio, chopped_offset, code_name,
+                  dc_codes, first_shift, has_swap, integrator_run, kept_code, supply_name, switch_term)
 from waveform import WaveError, fail, print_figures
 
 # vin through a reference's impedance and through a bridge arm
@@ -54,14 +53,7 @@ def sweep_figures(folder, files, ratio, trim_vdd, trim_temp):
     header, netlist, _, environment = files
     shift = first_shift(folder, files, trim_vdd, ratio, trim_temp)
     switch, shift = switch_term(folder, files, trim_vdd, ratio, trim_temp, shift)
-    output = run_ngspice(folder, "dc_codes", dc_codes_deck(header, netlist, environment, trim_vdd))
-    check_temperature(output, "dc_codes", trim_temp)
-    dc_trim = {}
-    for code in CODES:
-        point = load(folder / f"dc_op_{code_name(code)}.txt", ["offset", "v(vdd)"], scale=None)
-        check_supply(point["v(vdd)"], trim_vdd, "dc_codes")
-        dc_trim[code] = float(point["offset"][0])
-    kept = kept_code(dc_trim, switch)
+    kept = kept_code(dc_codes(folder, header, netlist, environment, trim_vdd, trim_temp), switch)
 
     segments = [Segment(vdd, swapped=state) for vdd in SWEEP_SUPPLIES for state in (False, True)]
     figures = {"code": kept}

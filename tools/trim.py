@@ -570,6 +570,18 @@ def first_shift(folder, files, vdd, ratio, temp, source=SOURCE_IMPEDANCE):
     return centring_shift(float(value_at(wave["time"], wave["v(vout)"], fall - 1e-9)), ratio)
 
 
+def dc_codes(folder, header, netlist, environment, vdd, temp):
+    """The OTA's DC offset at every code, from one DC run at vdd and temp."""
+    output = run_ngspice(folder, "dc_codes", dc_codes_deck(header, netlist, environment, vdd))
+    check_temperature(output, "dc_codes", temp)
+    offsets = {}
+    for code in CODES:
+        point = load(folder / f"dc_op_{code_name(code)}.txt", ["offset", "v(vdd)"], scale=None)
+        check_supply(point["v(vdd)"], vdd, "dc_codes")
+        offsets[code] = float(point["offset"][0])
+    return offsets
+
+
 def switch_term(folder, files, vdd, ratio, temp, shift):
     """Switch term of one normal run at vdd, and the preamble to go on from."""
     [(total, ota)], shift = integrator_run(folder, files, ratio, temp, shift, [Segment(vdd)])
@@ -602,13 +614,7 @@ def main():
         switch, shift = switch_term(folder, files, vdd, ratio, int(round(trim_temp)), shift)
 
         # every code at the trim point
-        output = run_ngspice(folder, "dc_codes", dc_codes_deck(header, netlist, environment, vdd))
-        check_temperature(output, "dc_codes", trim_temp)
-        dc_trim = {}
-        for code in CODES:
-            point = load(folder / f"dc_op_{code_name(code)}.txt", ["offset", "v(vdd)"], scale=None)
-            check_supply(point["v(vdd)"], vdd, "dc_codes")
-            dc_trim[code] = float(point["offset"][0])
+        dc_trim = dc_codes(folder, header, netlist, environment, vdd, trim_temp)
         code = kept_code(dc_trim, switch)
 
         # kept code on the integrator at each temperature, stepping through the supplies
