@@ -3,14 +3,18 @@
 // While clk is low (phase 2) the sampled input less the DAC level is integrated with gain g, less
 // the leak of a finite OTA gain and whatever of the step has not settled when the phase ends.
 // The step is applied at clk rising, once the phase's length is known from the clock itself.
+// In the swapped state (swap retimed at clk rising) Cs takes the DAC level in phase 1 and vin in
+// phase 2, so the signal's sign changes and the offset's does not, the DAC select is inverted and
+// dout is D xor s. The trim code's step is part of the offset.
 `timescale 1ns/1ps
 
-module leotrim_model (input wire clk, input real vin, output reg dout, output real state);
+module leotrim_model (input wire clk, input real vin, input wire swap, input wire [4:0] trim,
+                      output reg dout, output real state);
 
-  localparam int COUNT = 13;
+  localparam int COUNT = 14;
   string names [COUNT];
 
-  real g, gain_db, vos, tau, slew, vth, vos_cmp, vn, vdac_low, vdac_high, vmid, state0;
+  real g, gain_db, vos, trim_step, tau, slew, vth, vos_cmp, vn, vdac_low, vdac_high, vmid, state0;
   integer seed;
   real leak;
 
@@ -18,8 +22,8 @@ module leotrim_model (input wire clk, input real vin, output reg dout, output re
   bit seen [COUNT];
 
   integer dseq_file, state_file, dout_file;
-  bit ready, d, decided, in_phase2;
-  real sampled, noise, fall_time;
+  bit ready, d, s, decided, in_phase2;
+  real sampled, offset, noise, fall_time;
 
   // parameter file
   function automatic string strip(string text);
@@ -47,7 +51,7 @@ module leotrim_model (input wire clk, input real vin, output reg dout, output re
     real number;
     integer whole;
 
-    names = '{"g", "gain_db", "vos", "tau", "slew", "vth", "vos_cmp", "vn",
+    names = '{"g", "gain_db", "vos", "trim_step", "tau", "slew", "vth", "vos_cmp", "vn",
               "vdac_low", "vdac_high", "vmid", "state0", "seed"};
     file = $fopen(path, "r");
     if (file == 0)
@@ -87,16 +91,17 @@ module leotrim_model (input wire clk, input real vin, output reg dout, output re
     g = value[0];
     gain_db = value[1];
     vos = value[2];
-    tau = value[3];
-    slew = value[4];
-    vth = value[5];
-    vos_cmp = value[6];
-    vn = value[7];
-    vdac_low = value[8];
-    vdac_high = value[9];
-    vmid = value[10];
-    state0 = value[11];
-    seed = value[12];
+    trim_step = value[3];
+    tau = value[4];
+    slew = value[5];
+    vth = value[6];
+    vos_cmp = value[7];
+    vn = value[8];
+    vdac_low = value[9];
+    vdac_high = value[10];
+    vmid = value[11];
+    state0 = value[12];
+    seed = value[13];
     if (!(g > 0) || !(tau > 0) || !(slew > 0) || !(vn >= 0))
       $fatal(1, "leotrim_model: %s: g, tau and slew must be positive and vn not negative", path);
   endtask
@@ -114,6 +119,18 @@ module leotrim_model (input wire clk, input real vin, output reg dout, output re
     end else
       size = size * $exp(-length / tau);
     return step < 0 ? -size : size;
+  endfunction
+
+  // sign-magnitude trim pins, bit 4 the sign
+  function automatic integer trim_code(logic [4:0] pins);
+    if ($isunknown(pins))
+      $fatal(1, "leotrim_model: trim pins unknown at %0t", $realtime);
+    return pins[4] ? -integer'(pins[3:0]) : integer'(pins[3:0]);
+  endfunction
+
+  // DAC level fed back, ref13 when D xor s
+  function automatic real dac_level(bit decision, bit swapped);
+    return (decision ^ swapped) ? vdac_high : vdac_low;
   endfunction
 
   // D from the replay file, or the end of the run
@@ -163,41 +180,51 @@ module leotrim_model (input wire clk, input real vin, output reg dout, output re
     state = state0;
     dout = 0;
     d = 0;
+    s = 0;
     decided = 0;
     in_phase2 = 0;
     ready = 1;
   end
 
-  // end of phase 2, then the decision
+  // end of phase 2, then the swap retimed and the decision
   always @(posedge clk) begin
-    real step;
+    real step, charge;
     if (!ready)
       $fatal(1, "leotrim_model: clk rose before the parameters were read, at time zero");
     if (in_phase2) begin
-      step = g * (sampled - (d ? vdac_high : vdac_low) + vos + noise) - leak * (state - vmid);
+      if (s)
+        charge = dac_level(d, s) - sampled;
+      else
+        charge = sampled - dac_level(d, s);
+      step = g * (charge + offset + noise) - leak * (state - vmid);
       state = state + step - unsettled(step, ($realtime - fall_time) * 1e-9);
       in_phase2 = 0;
       if (state_file)
         $fwrite(state_file, "%.12e\n", state);
     end
 
+    if ($isunknown(swap))
+      $fatal(1, "leotrim_model: swap unknown at %0t", $realtime);
+    s = swap;
     if (dseq_file)
       d = next_d();
     else
       d = state > vth + vos_cmp;
-    dout <= #25 d;
+    dout <= #25 d ^ s;
     decided = 1;
   end
 
-  // Start of phase 2: the input held by Cs and this cycle's noise. A fall ahead of the first
-  // decision (x to 0 at time zero) is no phase 2.
+  // Start of phase 2: the input (held by Cs, or on it through phase 2 when swapped, as benches
+  // move vin only while clk is high), the offset at this trim code and this cycle's noise.
+  // A fall ahead of the first decision (x to 0 at time zero) is no phase 2.
   always @(negedge clk) if (decided) begin
     sampled = vin;
+    offset = vos + trim_step * trim_code(trim);
     noise = vn * $dist_normal(seed, 0, 1000000) * 1e-6;
     fall_time = $realtime;
     in_phase2 = 1;
     if (dout_file)
-      $fwrite(dout_file, "%0d\n", d);
+      $fwrite(dout_file, "%0d\n", d ^ s);
   end
 
   final begin

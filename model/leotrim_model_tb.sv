@@ -9,13 +9,15 @@ module leotrim_model_tb;
 
   reg clk;
   real vin;
+  reg [4:0] trim;
+  reg swap;
   wire dout;
   real state;
 
-  leotrim_model model (.clk(clk), .vin(vin), .dout(dout), .state(state));
+  leotrim_model model (.clk(clk), .vin(vin), .swap(swap), .trim(trim), .dout(dout), .state(state));
 
   real level, amplitude, frequency, vcm;
-  integer cycles;
+  integer cycles, code, swapped;
   bit tone;
 
   function automatic real input_at(integer k);
@@ -31,6 +33,20 @@ module leotrim_model_tb;
         $fatal(1, "leotrim_model_tb: a tone needs +tone_frequency and +vcm");
     end else if (!$value$plusargs("vin=%f", level))
       $fatal(1, "leotrim_model_tb: +vin=V or +tone_amplitude=V is required");
+
+    // trim code, sign-magnitude on the pins
+    code = 0;
+    void'($value$plusargs("trim=%d", code));
+    if (code < -15 || code > 15)
+      $fatal(1, "leotrim_model_tb: +trim=%0d is outside -15 to 15", code);
+    trim = {code < 0, 4'(code < 0 ? -code : code)};
+
+    // one chop state for the whole run
+    swapped = 0;
+    void'($value$plusargs("swap=%d", swapped));
+    if (swapped != 0 && swapped != 1)
+      $fatal(1, "leotrim_model_tb: +swap=%0d is neither 0 nor 1", swapped);
+    swap = swapped;
 
     // Phase 2 of cycle k runs from its fall to the next rise, so one more rise ends the run.
     clk = 0;

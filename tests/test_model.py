@@ -61,6 +61,35 @@ def test_offset_moves_density(tmp_path, vos):
     assert np.mean(dout) == pytest.approx((1.0 + vos - 0.5) / 0.8, abs=5e-5)
 
 
+@pytest.mark.parametrize("vin, density", [(1.1, 0.75), (0.7, 0.25)])
+def test_swapped_density(tmp_path, vin, density):
+    # dout is D xor s, so it still reads 1 for ref13 fed back
+    dout, state = run_model.run(IDEAL, tmp_path, 256, vin=vin, swap=True)
+    assert abs(np.mean(dout) - density) <= 1 / 256
+    assert np.all(abs(state - 0.9) < 0.45)
+
+
+@pytest.mark.parametrize("vos", [1e-3, -1e-3])
+def test_swapped_offset_changes_sign(tmp_path, vos):
+    normal, _ = run_model.run(ideal(vos=vos), tmp_path / "normal", 2 ** 15, vin=1.0)
+    swapped, _ = run_model.run(ideal(vos=vos), tmp_path / "swapped", 2 ** 15, vin=1.0, swap=True)
+    assert np.mean(normal) == pytest.approx((1.0 + vos - 0.5) / 0.8, abs=5e-5)
+    assert np.mean(swapped) == pytest.approx((1.0 - vos - 0.5) / 0.8, abs=5e-5)
+
+
+def test_swapped_state_inverts_select(tmp_path):
+    # In the swapped state D = 1 feeds 0.5 V back, so the step is g (0.5 V - vin).
+    dout, state = run_model.run(IDEAL, tmp_path, 2, vin=1.0, dseq=[1, 0], swap=True)
+    assert np.array_equal(dout, [0, 1])
+    assert state == pytest.approx([0.9 + 0.5 * (0.5 - 1.0), 0.65 + 0.5 * (1.3 - 1.0)], abs=1e-9)
+
+
+@pytest.mark.parametrize("code", [-7, 3])
+def test_trim_code_adds_to_offset(tmp_path, code):
+    dout, _ = run_model.run(ideal(trim_step=0.27e-3), tmp_path, 2 ** 15, vin=1.0, trim=code)
+    assert np.mean(dout) == pytest.approx((1.0 + code * 0.27e-3 - 0.5) / 0.8, abs=5e-5)
+
+
 def test_comparator_decides_on_state(tmp_path):
     dout, state = run_model.run(ideal(vos_cmp=0.05), tmp_path, 512, vin=1.05)
     assert np.array_equal(dout[1:], state[:-1] > 0.95)

@@ -18,7 +18,7 @@ VDD = 1.8
 HALF = PERIOD / 2
 CYCLES = len(bench.WARMUP_D) + len(bench.PATTERN)
 # the block parameters of an integrator with no leak and no settling error
-IDEAL = {"g": 0.5, "gain_db": 200.0, "vos": -0.4e-3, "tau": 1e-12, "slew": 1e12, "ramp_level": 0.1}
+IDEAL = {"g": 0.5, "gain_db": 200.0, "vos": -0.4e-3, "trim_step": 0.27e-3, "tau": 1e-12, "slew": 1e12, "ramp_level": 0.1}
 
 
 def ideal_levels(vos=IDEAL["vos"], low=0.5, high=1.3, start=0.1, ratio=0.5):

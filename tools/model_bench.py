@@ -13,7 +13,8 @@ from decisions import decision_figures, decisions
 from density import sample_bits
 from run_model import ModelError, run, sndr, write_params
 from trim import (CLKGEN, CLOCK_START, EDGE, INTEGRATOR, FIRST_SHIFT, PERIOD, SimulationError, alter_lines, capacitor_ratio,
-                  check_temperature, d_source, dc_head, includes, load, run_ngspice, stepped_source, switch_term)
+                  check_temperature, code_name, d_source, dc_head, includes, load, run_ngspice, stepped_source,
+                  switch_term)
 from waveform import WaveError, crossings, fail, mean_between, print_figures, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -68,8 +69,11 @@ COMPARATOR_PERIOD, COMPARATOR_FIRST, RAMP_LEAD = 40e-9, 20e-9, 10e-9
 
 CYCLES = WARMUP + COUNTED
 
-PARAMETERS = ("g", "gain_db", "vos", "tau", "slew", "vth", "vos_cmp", "vn", "vdac_low", "vdac_high", "vmid",
-              "state0", "seed")
+PARAMETERS = ("g", "gain_db", "vos", "trim_step", "tau", "slew", "vth", "vos_cmp", "vn", "vdac_low", "vdac_high",
+              "vmid", "state0", "seed")
+
+# the trim step from the ends of the code range, as the model takes the code's offset as linear
+TRIM_ENDS = (-15, 15)
 
 
 class ParseError(Exception):
@@ -258,9 +262,17 @@ def bench_deck(name, header, netlist, replacements=()):
 
 
 def dc_offset_deck(header, netlist, environment, vdd):
-    lines = dc_head("OTA DC offset at code 0", header, netlist, environment)
-    lines += alter_lines(0, vdd) + ["op", "let offset = v(vg) - v(ref06)", "wrdata dc_offset.txt offset"]
+    lines = dc_head("OTA DC offset at code 0 and at the ends of the trim range", header, netlist, environment)
+    for code in (0, *TRIM_ENDS):
+        lines += alter_lines(code, vdd) + ["op", "let offset = v(vg) - v(ref06)",
+                                           f"wrdata dc_offset_{code_name(code)}.txt offset"]
     return "\n".join(lines + [".endc", ".end", ""])
+
+
+def trim_step(offsets):
+    """Offset a code step, from the offsets at the two ends of the range."""
+    low, high = TRIM_ENDS
+    return (offsets[high] - offsets[low]) / (high - low)
 
 
 def lift(start, ratio, low):
@@ -436,7 +448,10 @@ def integrator_parameters(folder, files, vdd, temp, timer):
 
     output = run_ngspice(folder, "dc_offset", dc_offset_deck(header, netlist, environment, vdd))
     check_temperature(output, "dc_offset", temp)
-    ota = float(load(folder / "dc_offset.txt", ["offset"], scale=None)["offset"][0])
+    offsets = {code: float(load(folder / f"dc_offset_{code_name(code)}.txt", ["offset"], scale=None)["offset"][0])
+               for code in (0, *TRIM_ENDS)}
+    ota = offsets[0]
+    params["trim_step"] = trim_step(offsets)
     timer.mark("dc_offset")
     # trim names its runs by a whole temperature
     switch, _ = switch_term(folder, files, vdd, params["g"], int(round(temp)), FIRST_SHIFT)
@@ -547,6 +562,7 @@ def main():
         "g": params["g"],
         "gain_db": params["gain_db"],
         "vos_mv": params["vos"] * 1e3,
+        "trim_step_mv": params["trim_step"] * 1e3,
         "tau_ns": params["tau"] * 1e9,
         "slew_v_us": params["slew"] * 1e-6,
         "vos_cmp_mv": params["vos_cmp"] * 1e3,

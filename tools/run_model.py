@@ -84,11 +84,12 @@ def level(line):
     return value
 
 
-def run(params, folder, cycles, vin=None, tone=None, vcm=0.9, dseq=None):
-    """D and state of every cycle, for a constant vin (V) or a tone (amplitude V, frequency Hz) about vcm.
+def run(params, folder, cycles, vin=None, tone=None, vcm=0.9, dseq=None, swap=False, trim=0):
+    """dout and state of every cycle, for a constant vin (V) or a tone (amplitude V, frequency Hz) about vcm.
 
     params is a parameter file or a dict of its names and values, and dseq a file or a sequence of
-    bits that takes the comparator's place; the run then ends with the sequence.
+    bits that takes the comparator's place; the run then ends with the sequence. swap holds one
+    chop state for the whole run, and trim is the signed trim code.
     """
     if (vin is None) == (tone is None):
         raise ModelError("give either vin or tone")
@@ -101,7 +102,7 @@ def run(params, folder, cycles, vin=None, tone=None, vcm=0.9, dseq=None):
         path = folder / "params.txt"
         write_params(params, path)
         params = path
-    arguments = [f"+params={params}", f"+cycles={int(cycles)}",
+    arguments = [f"+params={params}", f"+cycles={int(cycles)}", f"+swap={int(bool(swap))}", f"+trim={int(trim)}",
                  f"+state_out={folder / 'state.txt'}", f"+dout_out={folder / 'dout.txt'}"]
     if tone is None:
         arguments.append(f"+vin={float(vin):.17g}")

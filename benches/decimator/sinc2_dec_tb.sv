@@ -20,7 +20,7 @@ module sinc2_dec_tb;
     wire  [16:0] word;
     wire         valid;
 
-    leotrim_model model (.clk(clk), .vin(vin), .dout(dout), .state(state));
+    leotrim_model model (.clk(clk), .vin(vin), .swap(1'b0), .trim(5'd0), .dout(dout), .state(state));
     sinc2_dec dut (.clk(clk), .reset(reset), .dout(dout), .word(word), .valid(valid));
 
     real    level     = 0.0;
