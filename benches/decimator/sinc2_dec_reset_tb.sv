@@ -1,44 +1,41 @@
-// Reset test of sinc2_dec on a random bitstream
+// Reset test of sinc2_dec on a random bitstream, in both modes
 `timescale 1ns/1ps
 `default_nettype none
 
 module sinc2_dec_reset_tb;
 
-    localparam real PERIOD      = 488.28125;
-    localparam int  TAPS        = 511;
-    localparam int  RATIO       = 256;
-    localparam int  FIRST_VALID = 511;
-    localparam int  MAX_EDGES   = 4096;
+    localparam real PERIOD       = 488.28125;
+    localparam int  TAPS         = 511;
+    localparam int  RATIO        = 256;
+    localparam int  FIRST_VALID  = 511;
+    localparam int  STATE_LENGTH = 520;
+    localparam int  CHOP_PERIOD  = 2 * STATE_LENGTH;
 
-    logic        clk   = 1'b0;
-    logic        reset = 1'b0;
-    logic        dout  = 1'b0;
+    logic        clk       = 1'b0;
+    logic        reset     = 1'b0;
+    logic        dout      = 1'b0;
+    logic        chop      = 1'b0;
+    logic [4:0]  trim_code = 5'b00110;
+    wire         swap, valid, chop_valid;
+    wire  [4:0]  trim;
     wire  [16:0] word;
-    wire         valid;
+    wire  [17:0] chop_sum;
+    wire signed [17:0] chop_difference;
 
-    sinc2_dec dut (.clk(clk), .reset(reset), .dout(dout), .word(word), .valid(valid));
+    sinc2_dec dut (
+        .clk(clk), .reset(reset), .dout(dout), .chop(chop), .trim_code(trim_code), .trim(trim),
+        .swap(swap), .word(word), .valid(valid), .chop_sum(chop_sum),
+        .chop_difference(chop_difference), .chop_valid(chop_valid)
+    );
+
+    sinc2_dec_checker #(.NAME("sinc2_dec_reset_tb")) reference (
+        .clk(clk), .reset(reset), .dout(dout), .chop(chop), .trim_code(trim_code), .trim(trim),
+        .swap(swap), .word(word), .valid(valid), .chop_sum(chop_sum),
+        .chop_difference(chop_difference), .chop_valid(chop_valid)
+    );
 
     integer seed     = 20240611;
-    bit     armed    = 1'b0;
-    bit     bits [MAX_EDGES];
-    int     edges    = 0;
-    int     strobes  = 0;
-    int     previous = 0;
-    int     unknowns = 0;
     int     failures = 0;
-    int     last, expected;
-
-    function automatic int weight(int j);
-        return (j < RATIO) ? j + 1 : TAPS - j;
-    endfunction
-
-    function automatic int reference(int newest);
-        int sum = 0;
-        for (int j = 0; j < TAPS; j++)
-            if (newest - 1 - j >= 0)
-                sum += weight(j) * bits[newest - 1 - j];
-        return sum;
-    endfunction
 
     always #(PERIOD / 2.0) clk = ~clk;
 
@@ -46,88 +43,62 @@ module sinc2_dec_reset_tb;
     always @(posedge clk)
         dout <= #25 $urandom(seed) & 1;
 
-    // bits since the last release, counted as the decimator counts them
-    always @(negedge clk) begin
-        if (reset) begin
-            armed   = 1'b1;
-            edges   = 0;
-            strobes = 0;
-        end else if (armed) begin
-            bits[edges] = dout;
-            edges++;
-        end
-    end
-
-    // every clock once reset has been sampled
-    always @(posedge clk) begin
-        if (armed) begin
-            if ($isunknown(word) || $isunknown(valid)) begin
-                if (unknowns < 10)
-                    $display("sinc2_dec_reset_tb: unknown output at %0t", $realtime);
-                unknowns++;
-            end else if (reset) begin
-                if (word != 0 || valid) begin
-                    $display("sinc2_dec_reset_tb: word %0d, valid %b in reset", word, valid);
-                    failures++;
-                end
-            end else if (valid) begin
-                last     = edges - 1;
-                expected = reference(last);
-                if (strobes == 0 && last != FIRST_VALID) begin
-                    $display("sinc2_dec_reset_tb: first strobe at falling edge %0d after release", last);
-                    failures++;
-                end
-                if (strobes > 0 && last - previous != RATIO) begin
-                    $display("sinc2_dec_reset_tb: strobe %0d clocks after the one before", last - previous);
-                    failures++;
-                end
-                if (word != expected) begin
-                    $display("sinc2_dec_reset_tb: word %0d, reference %0d", word, expected);
-                    failures++;
-                end
-                previous = last;
-                strobes++;
-            end
-        end
-    end
-
-    // glitches to X or Z between clocks
-    always @(word or valid)
-        if (armed && !reset && ($isunknown(word) || $isunknown(valid))) begin
-            $display("sinc2_dec_reset_tb: output went unknown at %0t", $realtime);
-            unknowns++;
-        end
-
-    task automatic hold_reset(int cycles);
+    task automatic hold_reset(int cycles, bit mode, logic [4:0] code);
         @(posedge clk);
         #(PERIOD * 0.3);
-        reset = 1'b1;
+        reset     = 1'b1;
+        chop      = mode;
+        trim_code = code;
         repeat (cycles) @(negedge clk);
         #(PERIOD * 0.2);
         reset = 1'b0;
     endtask
 
+    // strobes since the last look
+    task automatic expect_strobes(int words, int chopped, string after);
+        if (reference.words != words || reference.chopped != chopped) begin
+            $display("sinc2_dec_reset_tb: %0d words and %0d chopped words %s, expected %0d and %0d",
+                     reference.words, reference.chopped, after, words, chopped);
+            failures++;
+        end
+        reference.words   = 0;
+        reference.chopped = 0;
+    endtask
+
     initial begin
         // outputs are unknown until the first reset, which comes mid-run
         repeat (300) @(posedge clk);
-        hold_reset(5);
+        hold_reset(5, 1'b0, 5'b00110);
 
         // two words, then reset again while the third is being summed
         repeat (FIRST_VALID + RATIO + 100) @(negedge clk);
-        if (strobes != 2) begin
-            $display("sinc2_dec_reset_tb: %0d strobes after the first release, expected 2", strobes);
-            failures++;
-        end
-        hold_reset(3);
-
+        expect_strobes(2, 0, "after the first release");
+        hold_reset(3, 1'b0, 5'b10001);
         repeat (FIRST_VALID + 2 * RATIO + 10) @(negedge clk);
-        if (strobes != 3) begin
-            $display("sinc2_dec_reset_tb: %0d strobes after the second release, expected 3", strobes);
-            failures++;
-        end
+        expect_strobes(3, 0, "after the second release");
 
-        $display("unknowns = %0d", unknowns);
-        $display("failures = %0d", failures);
+        // chop high through reset, then reset in the swapped state of the second period
+        hold_reset(4, 1'b1, 5'b01110);
+        repeat (CHOP_PERIOD + STATE_LENGTH + 200) @(negedge clk);
+        expect_strobes(0, 1, "after a release in the chop mode");
+        hold_reset(2, 1'b1, 5'b11111);
+
+        // a new code mid-period waits for the next period
+        repeat (CHOP_PERIOD / 2) @(negedge clk);
+        #(PERIOD * 0.3);
+        trim_code = 5'b00000;
+        repeat (3 * CHOP_PERIOD / 2 + 10) @(negedge clk);
+        expect_strobes(0, 2, "after a reset in the middle of a chop period");
+
+        // reset in the normal state of a chop period, back to the normal mode
+        repeat (300) @(negedge clk);
+        expect_strobes(0, 0, "in the normal state");
+        hold_reset(3, 1'b0, 5'b01010);
+        repeat (FIRST_VALID + RATIO + 10) @(negedge clk);
+        expect_strobes(2, 0, "after leaving the chop mode by reset");
+
+        $display("unknowns = %0d", reference.unknowns);
+        $display("failures = %0d", failures + reference.failures);
         $finish;
     end
 
