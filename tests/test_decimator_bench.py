@@ -43,18 +43,30 @@ def run(tmp_path, path, **environment):
                           capture_output=True, text=True, env=env)
 
 
-def bench_output(words, failures):
-    return f"sinc2_dec_tb: word 1 at falling edge 511, reference 2\\nwords = {words}\\nfailures = {failures}\\n"
+def bench_output(words, failures, chopped=5):
+    return (f"sinc2_dec_tb: word 1 at falling edge 511, reference 2\\nwords = {words}\\n"
+            f"chopped = {chopped}\\nmean_sum = 65536.0\\nfailures = {failures}\\n")
 
 
 def test_counts_add_over_the_runs(tmp_path):
-    # six bench runs of 3 failures each and 1 from the reset test
-    done = run(tmp_path, tools(tmp_path), BENCH_OUTPUT=bench_output(24, 3),
+    # seventeen bench runs of 3 failures each and 1 from the reset test
+    done = run(tmp_path, tools(tmp_path), BENCH_OUTPUT=bench_output(24, 3, 5),
                RESET_OUTPUT="unknowns = 2\\nfailures = 1\\n")
     result = figures(done)
-    assert result["failures"] == 19
+    assert result["failures"] == 52
     assert result["unknowns"] == 2
-    assert result["words"] == 144
+    assert result["words"] == 408
+    assert result["chopped"] == 85
+
+
+def test_missing_chopped_count_fails(tmp_path):
+    assert_fails(run(tmp_path, tools(tmp_path), BENCH_OUTPUT="words = 24\\nfailures = 0\\n",
+                     RESET_OUTPUT="unknowns = 0\\nfailures = 0\\n"))
+
+
+def test_negative_chopped_count_fails(tmp_path):
+    assert_fails(run(tmp_path, tools(tmp_path), BENCH_OUTPUT=bench_output(24, 0, -1),
+                     RESET_OUTPUT="unknowns = 0\\nfailures = 0\\n"))
 
 
 def test_missing_unknowns_fail(tmp_path):
@@ -63,12 +75,12 @@ def test_missing_unknowns_fail(tmp_path):
 
 
 def test_garbled_count_fails(tmp_path):
-    assert_fails(run(tmp_path, tools(tmp_path), BENCH_OUTPUT="words = 24\\nfailures = x\\n",
+    assert_fails(run(tmp_path, tools(tmp_path), BENCH_OUTPUT="words = 24\\nchopped = 0\\nfailures = x\\n",
                      RESET_OUTPUT="unknowns = 0\\nfailures = 0\\n"))
 
 
 def test_truncated_output_fails(tmp_path):
-    assert_fails(run(tmp_path, tools(tmp_path), BENCH_OUTPUT="words = 24\\n",
+    assert_fails(run(tmp_path, tools(tmp_path), BENCH_OUTPUT="words = 24\\nchopped = 0\\n",
                      RESET_OUTPUT="unknowns = 0\\nfailures = 0\\n"))
 
 
@@ -86,4 +98,4 @@ def test_missing_simulator_fails(tmp_path):
 
 def test_decimator_passes_its_bench(tmp_path):
     result = figures(run(tmp_path, tmp_path))
-    assert result == {"failures": 0, "unknowns": 0, "words": 160}
+    assert result == {"failures": 0, "unknowns": 0, "words": 184, "chopped": 104}

@@ -14,10 +14,14 @@ RTL = ROOT / "rtl" / "sinc2_dec.sv"
 MODEL = ROOT / "model" / "leotrim_model.sv"
 BENCH = ROOT / "benches" / "decimator" / "sinc2_dec_tb.sv"
 RESET_BENCH = ROOT / "benches" / "decimator" / "sinc2_dec_reset_tb.sv"
+CHECKER = ROOT / "benches" / "decimator" / "sinc2_dec_checker.sv"
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.txt"
 
-# DC levels about 0.9 V, then a -6 dBFS tone at 1 kHz over five of its periods. The bench
-# counts a missing or extra word as a failure.
+# Normal mode: DC levels about 0.9 V, then a -6 dBFS tone at 1 kHz over five of its periods.
+# Chop mode: DC levels with trim codes that include both ends, where the dither saturates, the
+# tone, and chop changed in mid-run both ways and for a pulse that spans no boundary. A change
+# comes half a clock after the given number of falls. The bench counts a missing or extra word
+# as a failure.
 RUNS = [
     ("dc_m03", ["+level=-0.3", "+words=24"]),
     ("dc_m01", ["+level=-0.1", "+words=24"]),
@@ -25,6 +29,19 @@ RUNS = [
     ("dc_p02", ["+level=0.2", "+words=24"]),
     ("dc_p03", ["+level=0.3", "+words=24"]),
     ("tone", ["+amplitude=0.2", "+frequency=1000", "+words=40"]),
+    ("chop_dc_0", ["+chop=1", "+level=0", "+periods=12"]),
+    ("chop_dc_m02", ["+chop=1", "+level=-0.2", "+trim_code=5", "+periods=12"]),
+    ("chop_dc_p02", ["+chop=1", "+level=0.2", "+trim_code=-6", "+periods=12"]),
+    ("chop_code_p15", ["+chop=1", "+level=0.1", "+trim_code=15", "+periods=12"]),
+    ("chop_code_p14", ["+chop=1", "+level=0.1", "+trim_code=14", "+periods=12"]),
+    ("chop_code_m15", ["+chop=1", "+level=-0.1", "+trim_code=-15", "+periods=12"]),
+    ("chop_code_m14", ["+chop=1", "+level=-0.1", "+trim_code=-14", "+periods=12"]),
+    ("chop_tone", ["+chop=1", "+amplitude=0.2", "+frequency=1000", "+periods=8"]),
+    # on at the word boundary after 1,792 falls, then eight periods
+    ("chop_on", ["+trim_code=-3", "+change=1700", "+words=6", "+periods=8", "+falls=10120"]),
+    # off at the end of the fourth period, after 4,160 falls, then eight words
+    ("chop_off", ["+chop=1", "+trim_code=2", "+change=3420", "+periods=4", "+words=8", "+falls=6471"]),
+    ("chop_pulse", ["+change=1030", "+change_back=1200", "+words=10"]),
 ]
 
 
@@ -66,19 +83,17 @@ def compile_bench(out, name, sources):
 
 
 def decimator_bench(out, params):
-    binary = compile_bench(out, "sinc2_dec_tb", [BENCH, RTL, MODEL])
-    failures = 0
-    words = 0
+    binary = compile_bench(out, "sinc2_dec_tb", [BENCH, CHECKER, RTL, MODEL])
+    total = {"failures": 0, "words": 0, "chopped": 0}
     for name, plusargs in RUNS:
         text = run(["vvp", "-n", str(binary), f"+params={params}", *plusargs], out / f"{name}.log")
-        found = counts(text, ["failures", "words"])
-        failures += found["failures"]
-        words += found["words"]
-    return failures, words
+        for key, value in counts(text, list(total)).items():
+            total[key] += value
+    return total
 
 
 def reset_test(out):
-    binary = compile_bench(out, "sinc2_dec_reset_tb", [RESET_BENCH, RTL])
+    binary = compile_bench(out, "sinc2_dec_reset_tb", [RESET_BENCH, CHECKER, RTL])
     text = run(["vvp", "-n", str(binary)], out / "reset.log")
     return counts(text, ["unknowns", "failures"])
 
@@ -98,15 +113,16 @@ def main():
         params = Path(args.params).resolve()
         if not params.is_file():
             raise BenchError(f"{params} is missing")
-        failures, words = decimator_bench(out, params)
+        bench = decimator_bench(out, params)
         reset = reset_test(out)
     except BenchError as error:
         print(f"decimator_bench: error: {error}", file=sys.stderr)
         sys.exit(1)
 
-    print(f"failures = {failures + reset['failures']}")
+    print(f"failures = {bench['failures'] + reset['failures']}")
     print(f"unknowns = {reset['unknowns']}")
-    print(f"words = {words}")
+    print(f"words = {bench['words']}")
+    print(f"chopped = {bench['chopped']}")
 
 
 if __name__ == "__main__":
