@@ -144,9 +144,10 @@ Review of the built specification and of the chop-mode plan
 
 Once every row was signed off, a reading of the netlists, scripts and documents, a CI run from a
 clean clone and runs at cases outside the configuration added R20 to R26, R32 and R33. A reading
-of the plan for the global chop mode against the landed circuit added R27 to R31. R27, R29 and
-R32 belong to the chop mode's model and decimator and to a long tone run on transistors, which are
-not built yet. They stand in the list of open items and have no fix here.
+of the plan for the global chop mode against the landed circuit added R27 to R31. R29 and R32
+belong to the chop mode's model runs and to a long tone run on transistors, which are not built
+yet. They stand in the list of open items and have no fix here. R27's dither is built in the
+decimator, while the model run that shows its effect is still open.
 
 .. list-table::
    :header-rows: 1
@@ -195,8 +196,8 @@ not built yet. They stand in the list of open items and have no fix here.
    * - R27
      - Without a dither the chopped first-order loop repeats its pattern, and the output steps by 0.77 mV.
      - high
-     - Not built yet: the decimator's trim-code dither.
-     - Open item.
+     - The decimator adds a step of one or two trim LSB from a seeded 16-bit LFSR to the trim code at the start of each chop period, holds it through both states and saturates the sum at +-15.
+     - ``decimator_bench``: the step, its hold through both states and the LFSR's sequence are checked at every clock, with codes at +-15 and +-14 among the runs (decimator, model). A dither that steps again at the swap gives 70,862 failures (decimator bench on a patched copy). The model's chopped DC sweep, which shows what the dither does to the mean, is not built yet and stays an open item.
    * - R28
      - The two states' switch charge differs with the source impedance behind Cs's bottom plate.
      - high

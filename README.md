@@ -12,7 +12,9 @@ and vin in phase 2, which changes the sign of the signal but not of the offset, 
 and dout are inverted to match. The mean of one word from each state cancels the offset of the
 whole modulator, the OTA's and the switches' alike, to 16.4 uV or less over 20 mismatch seeds
 (trim bench, tt, CI run). With swap held low the
-modulator works as before.
+modulator works as before. The decimator runs this mode when its `chop` input is high: it toggles
+swap every 520 cycles, adds a dither step of one or two LSB to the trim code each chop period, and
+gives the sum and the difference of the two states' words at about 1.97 kS/s.
 
 ```
  vin ───S1 pvin───┐                    ┌────── Ci 2 pF ──────┐
@@ -73,8 +75,10 @@ fails that row at every corner (43.4 deg at ff_hot, CI run). Phase margin on the
 
 The planted circuit faults are caught as well: the clock generator's phase 2 gated by the raw
 phase 1 (nonoverlap, -10.6 ns at ss_cold), the low DAC level wired to ref06 (model_step, 100.0 mV
-at every corner), the DAC select not inverted in the swapped state (chop_recovery, 80 cycles), and
-a decimator difference one sample short (decimator_bench, 165 failures).
+at every corner), the DAC select not inverted in the swapped state (chop_recovery, 80 cycles), a
+decimator difference one sample short (decimator_bench, 191 failures), and a dither that steps
+again at the swap (decimator_bench, 70,862 failures). The two decimator figures are from the
+decimator bench on a patched copy, run by hand.
 
 The whole CI run used 8,460 s of CPU (141 CPU-minutes) in 3,088 s of wall time on 8 cores with
 signoff at three jobs, within the budget of 150 CPU-minutes. The ones bench at tt, run first by
