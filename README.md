@@ -51,7 +51,7 @@ unless the row is a chop row.
 | model state against the transistor run's, 256 cycles (own row) | at most 25 mV | 6.8 mV (tt) | model |
 | model state against a transistor integrator, eight set steps (own row) | at most 0.4 mV | 0.098 mV (ff_hot) | model_step |
 | decimator: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | decimator (Icarus, model bitstream) |
-| routed decimator: violations, worst slack slow and fast | 0, at least 0 ns | 0; 0.77 ns and 0.25 ns (hold) | flow (OpenROAD, sky130hd) |
+| routed decimator: violations, worst slack slow and fast | 0, at least 0 ns | 0; 0.86 ns and 0.26 ns (hold) | flow (OpenROAD, sky130hd) |
 | non-overlap of the switch phases, both chop states (own rows) | 4 to 15 ns | 4.77 to 12.36 ns | clkgen, ff_cold and ss_hot |
 | swap retiming errors (own row) | 0 | 0 at every corner | clkgen |
 | chopped offset, no mismatch, vin through 50 ohm and 1 kohm (own row) | within 20 uV | 11.7 uV (ss_cold) | chop_offset |
