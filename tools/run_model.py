@@ -15,25 +15,31 @@ from sndr import RecordError, sndr_db
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model" / "leotrim_model.sv", ROOT / "model" / "leotrim_model_tb.sv"]
 TOP = "leotrim_model_tb"
+CHOP_SOURCES = [ROOT / "model" / "leotrim_model.sv", ROOT / "rtl" / "sinc2_dec.sv", ROOT / "model" / "leotrim_chop_tb.sv"]
+CHOP_TOP = "leotrim_chop_tb"
 
 RATE = 2.048e6
 BAND = 4e3
 TONE = (0.2, 1e3)
 TONE_CYCLES = 2 ** 16
+# a sinc2 word of all ones
+FULL_WORD = 65536
 
 
 class ModelError(Exception):
     pass
 
 
-def compile_model(folder):
-    """Compiles the model into folder unless an image newer than both sources is already there."""
+def compile_model(folder, sources=None, top=None, name="leotrim_model.vvp"):
+    """Compiles the model's bench into folder unless an image newer than its sources is already there."""
+    sources = SOURCES if sources is None else sources
+    top = TOP if top is None else top
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "leotrim_model.vvp"
-    if image.exists() and all(image.stat().st_mtime >= source.stat().st_mtime for source in SOURCES):
+    image = folder / name
+    if image.exists() and all(image.stat().st_mtime >= source.stat().st_mtime for source in sources):
         return image
-    done = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", str(image), *map(str, SOURCES)],
+    done = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *map(str, sources)],
                           capture_output=True, text=True)
     if done.returncode != 0 or not image.exists():
         image.unlink(missing_ok=True)
@@ -123,17 +129,82 @@ def run(params, folder, cycles, vin=None, tone=None, vcm=0.9, dseq=None, swap=Fa
 
     for name in ("state.txt", "dout.txt"):
         (folder / name).unlink(missing_ok=True)
-    done = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True)
-    output = (done.stdout + done.stderr).strip()
-    if done.returncode != 0 or "FATAL" in output or "ERROR" in output:
-        message = [line for line in output.splitlines() if "FATAL" in line or "ERROR" in line]
-        raise ModelError(f"vvp failed: {(message or [output or f'exit {done.returncode}'])[0]}")
+    run_vvp(image, arguments)
     if expected < 1:
         raise ModelError(f"{dseq}: no D values")
 
     dout = read_record(folder / "dout.txt", expected, bit)
     state = read_record(folder / "state.txt", expected, level)
     return dout, state
+
+
+def compile_chopped(folder):
+    """The chopped bench (model and RTL decimator), compiled into folder."""
+    return compile_model(folder, CHOP_SOURCES, CHOP_TOP, "leotrim_chop.vvp")
+
+
+def run_vvp(image, arguments):
+    done = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True)
+    output = (done.stdout + done.stderr).strip()
+    if done.returncode != 0 or "FATAL" in output or "ERROR" in output:
+        message = [line for line in output.splitlines() if "FATAL" in line or "ERROR" in line]
+        raise ModelError(f"vvp failed: {(message or [output or f'exit {done.returncode}'])[0]}")
+
+
+def read_chopped(path, outputs):
+    """(sums, differences, trim codes, excursion) of a chopped record of the given number of outputs."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    if len(lines) != outputs + 1:
+        raise ModelError(f"{path}: {len(lines)} lines, {outputs} outputs and the excursion expected")
+    rows = []
+    for number, line in enumerate(lines[:-1], 1):
+        fields = line.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            total, difference, code = (int(field) for field in fields)
+        except ValueError:
+            raise ModelError(f"{path} line {number}: {line!r} is not a sum, a difference and a trim code") from None
+        if not (0 <= total <= 2 * FULL_WORD and abs(difference) <= FULL_WORD and abs(code) <= 15
+                and abs(difference) <= total and abs(difference) <= 2 * FULL_WORD - total
+                and (total - difference) % 2 == 0):
+            raise ModelError(f"{path} line {number}: {line!r} is out of range")
+        rows.append((total, difference, code))
+    fields = lines[-1].split()
+    try:
+        if len(fields) != 2 or fields[0] != "excursion":
+            raise ValueError
+        excursion = level(fields[1])
+    except ValueError:
+        raise ModelError(f"{path}: last line {lines[-1]!r} is not the excursion") from None
+    sums, differences, codes = (np.array(column) for column in zip(*rows))
+    return sums, differences, codes, excursion
+
+
+def run_chopped(params, folder, outputs, vin, trim=0, dither=True, image=None):
+    """Sums, differences and trim codes of the given number of chopped outputs at a constant vin (V),
+    with the largest |state - 0.9 V| of the run.
+
+    The decimator runs its chop sequence in every run. Without the dither the model's trim pins
+    carry the code as given.
+    """
+    if outputs < 1:
+        raise ModelError("outputs must be at least 1")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = compile_chopped(folder) if image is None else image
+    if isinstance(params, dict):
+        path = folder / "params.txt"
+        write_params(params, path)
+        params = path
+    record = folder / "chop.txt"
+    record.unlink(missing_ok=True)
+    run_vvp(image, [f"+params={params}", f"+outputs={int(outputs)}", f"+vin={float(vin):.17g}",
+                    f"+trim={int(trim)}", f"+dither={int(bool(dither))}", f"+out={record}"])
+    return read_chopped(record, int(outputs))
 
 
 def sndr(params, folder):
