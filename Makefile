@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup demo sim plots model-plots gds layout layout-png check signoff crossings chop-sweep test clean
+.PHONY: all setup demo sim plots model-plots gds layout layout-png check signoff crossings chop-sweep chop-model test clean
 
 all: test
 
@@ -96,6 +96,26 @@ chop-sweep: layout
 	signoff sim sweeps/leotrim_chop_sweep.toml chop_sweep --corner tt --samples $(SWEEP_SAMPLES) --out build/chop-sweep
 	$(PYTHON) tools/chop_offset.py --list build/chop-sweep > build/chop-sweep/cases.txt
 	@echo "every case: build/chop-sweep/cases.txt"
+
+# the chopped model through the RTL decimator at the five corners, 1024 outputs a point, outside CI
+# The parameters come from model bench runs, or from CHOP_MODEL_PARAMS, a folder that holds them.
+CHOP_MODEL_JOBS ?= 4
+CHOP_MODEL_PARAMS ?=
+CHOP_MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+chop-model: setup
+	$(PYTHON) -m pip install --quiet matplotlib
+	mkdir -p build/chop-model
+ifeq ($(CHOP_MODEL_PARAMS),)
+	$(MAKE) layout
+	rm -rf build/chop-model/params
+	for corner in $(CHOP_MODEL_CORNERS); do echo $$corner; done | \
+	xargs -P $(CHOP_MODEL_JOBS) -I CORNER sh -c 'signoff sim $(CONFIG) model --corner CORNER \
+		--out build/chop-model/params/CORNER >build/chop-model/model-CORNER.log 2>&1 || \
+		{ tail -5 build/chop-model/model-CORNER.log; exit 1; }'
+endif
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) tools/chop_model.py --params $(or $(CHOP_MODEL_PARAMS),build/chop-model/params) \
+		--jobs $(CHOP_MODEL_JOBS) --work build/chop-model/runs --plot doc/chop_model.png
 
 test: check signoff
 
