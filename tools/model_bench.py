@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from decisions import decision_figures, decisions
 from density import sample_bits
+from chop_model import ChopError, chopped_figures, ratio
 from run_model import ModelError, run, sndr, write_params
 from trim import (CLKGEN, CLOCK_START, EDGE, INTEGRATOR, FIRST_SHIFT, PERIOD, SimulationError, alter_lines, capacitor_ratio,
                   check_temperature, code_name, d_source, dc_head, includes, load, run_ngspice, stepped_source,
@@ -74,6 +75,10 @@ PARAMETERS = ("g", "gain_db", "vos", "trim_step", "tau", "slew", "vth", "vos_cmp
 
 # the trim step from the ends of the code range, as the model takes the code's offset as linear
 TRIM_ENDS = (-15, 15)
+
+# short chopped run through the RTL decimator, with the dither, a fraction of a mV from mid-scale
+CHOP_VIN = 0.9003
+CHOP_OUTPUTS = 40
 
 
 class ParseError(Exception):
@@ -548,7 +553,12 @@ def main():
         state_mv = state_error(states, ends[WARMUP + 1:]) * 1e3
         sndr_value = sndr(path, model)
         timer.mark("model runs")
-    except (OSError, ValueError, WaveError, ParseError, SimulationError, ModelError) as error:
+
+        chop = chopped_figures(path, folder / "chop", CHOP_VIN, CHOP_OUTPUTS)
+        if chop["error"] == 0:
+            raise ChopError(f"all {CHOP_OUTPUTS} chopped outputs are equal: the pattern is frozen")
+        timer.mark("chopped run")
+    except (OSError, ValueError, WaveError, ParseError, SimulationError, ModelError, ChopError) as error:
         fail(script, str(error))
 
     print_figures({
@@ -567,6 +577,11 @@ def main():
         "slew_v_us": params["slew"] * 1e-6,
         "vos_cmp_mv": params["vos_cmp"] * 1e3,
         "vn_uv": params["vn"] * 1e6,
+        "chop_error_uv": chop["mean"] * 1e6,
+        "chop_stderr_uv": chop["error"] * 1e6,
+        "chop_ratio": ratio(chop["mean"], chop["error"]),
+        "chop_offset_uv": chop["offset"] * 1e6,
+        "chop_excursion_v": chop["excursion"],
     })
 
 
