@@ -101,6 +101,7 @@ chop-sweep: layout
 # The parameters come from model bench runs, or from CHOP_MODEL_PARAMS, a folder that holds them.
 CHOP_MODEL_JOBS ?= 4
 CHOP_MODEL_PARAMS ?=
+CHOP_MODEL_OUTPUTS ?= 1024
 CHOP_MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 chop-model: setup
@@ -115,7 +116,7 @@ ifeq ($(CHOP_MODEL_PARAMS),)
 		{ tail -5 build/chop-model/model-CORNER.log; exit 1; }'
 endif
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) tools/chop_model.py --params $(or $(CHOP_MODEL_PARAMS),build/chop-model/params) \
-		--jobs $(CHOP_MODEL_JOBS) --work build/chop-model/runs --plot doc/chop_model.png
+		--jobs $(CHOP_MODEL_JOBS) --outputs $(CHOP_MODEL_OUTPUTS) --work build/chop-model/runs --plot doc/chop_model.png
 
 test: check signoff
 
