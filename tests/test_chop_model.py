@@ -255,5 +255,13 @@ def test_params_missing_or_twice(tmp_path):
         chop_model.find_params(tmp_path / "absent")
 
 
+def test_short_sweep(tmp_path):
+    corner_folder(tmp_path / "params", chop_model.CORNERS)
+    judged = chop_model.sweep(tmp_path / "params", tmp_path / "work", 2, outputs=3)
+    assert len(judged) == 90
+    assert {point["verdict"] for point in judged} <= {"pass", "fail"}
+    assert len(chop_model.table(judged).splitlines()) == 2 + 90 + 3 + 30
+
+
 def test_cli_fails_on_missing_params(tmp_path):
     assert_fails(scripts.run("chop_model.py", "--params", tmp_path / "absent", "--work", tmp_path / "work"))

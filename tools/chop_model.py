@@ -167,7 +167,7 @@ def table(judged):
     lines += ["", "gain error at +0.2 V (uV)", "corner   vos uV      dither  measured       from -(g/A)"]
     seen = set()
     for point in judged:
-        key = (point["corner"], point["vos"], point["dither"])
+        key = (point["corner"], point["own_vos"], point["vos"], point["dither"])
         if key in seen:
             continue
         seen.add(key)
@@ -256,7 +256,8 @@ def main():
     dithered = [point for point in judged if point["dither"]]
     failed = [point for point in dithered if point["verdict"] != "pass"]
     print(f"\n{len(dithered) - len(failed)} of {len(dithered)} dithered points within {LIMIT:g} standard errors; "
-          f"the undithered points show the frozen pattern and do not set the exit status")
+          f"the undithered points are for comparison and do not set the exit status")
+    print(f"largest |state - 0.9 V| of any run: {max(point['excursion'] for point in judged):.3f} V")
     print(f"{len(judged)} runs of {args.outputs} outputs: {time.monotonic() - start:.0f} s wall, "
           f"{usage.ru_utime + usage.ru_stime:.0f} s CPU on {args.jobs} jobs")
     sys.exit(1 if failed else 0)
