@@ -144,10 +144,9 @@ Review of the built specification and of the chop-mode plan
 
 Once every row was signed off, a reading of the netlists, scripts and documents, a CI run from a
 clean clone and runs at cases outside the configuration added R20 to R26, R32 and R33. A reading
-of the plan for the global chop mode against the landed circuit added R27 to R31. R29 and R32
-belong to the chop mode's model runs and to a long tone run on transistors, which are not built
-yet. They stand in the list of open items and have no fix here. R27's dither is built in the
-decimator, while the model run that shows its effect is still open.
+of the plan for the global chop mode against the landed circuit added R27 to R31. R32 belongs to
+a long tone run on transistors, which is not built yet. It stands in the list of open items and
+has no fix here.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +196,7 @@ decimator, while the model run that shows its effect is still open.
      - Without a dither the chopped first-order loop repeats its pattern, and the output steps by 0.77 mV.
      - high
      - The decimator adds a step of one or two trim LSB from a seeded 16-bit LFSR to the trim code at the start of each chop period, holds it through both states and saturates the sum at +-15.
-     - ``decimator_bench``: the step, its hold through both states and the LFSR's sequence are checked at every clock, with codes at +-15 and +-14 among the runs (decimator, model). A dither that steps again at the swap gives 70,862 failures (decimator bench on a patched copy). The model's chopped DC sweep, which shows what the dither does to the mean, is not built yet and stays an open item.
+     - ``decimator_bench``: the step, its hold through both states and the LFSR's sequence are checked at every clock, with codes at +-15 and +-14 among the runs (decimator, model). A dither that steps again at the swap gives 70,862 failures (decimator bench on a patched copy). The model's chopped sweep through the decimator (make chop-model, 1024 outputs a point, each corner's model bench parameters) shows what the dither does. Without it, at 0.9003 V and vos = 0 the outputs read 0.9000 V, a mean error of -296.9 to -300.0 uV at the five corners, and at vos = 385 uV the mean reads 339 to 387 uV high. With it, all 45 points lie within three standard errors once the gain error is taken out.
    * - R28
      - The two states' switch charge differs with the source impedance behind Cs's bottom plate.
      - high
@@ -206,8 +205,8 @@ decimator, while the model run that shows its effect is still open.
    * - R29
      - A 5 uV model target sits under the gain error, the dead band and the spread of one chopped word.
      - medium
-     - Not built yet: the model's chopped mean over many outputs.
-     - Open item.
+     - The model's chopped figure is the mean error of many outputs through the RTL decimator, judged against three standard errors (the outputs' spread over the square root of their number). The gain error, the slope between -0.2 and +0.2 V, is stated apart and taken out before the judgement. The model bench runs 40 outputs at 0.9003 V at each corner in CI, and ``make chop-model`` runs 1024 outputs a point outside CI.
+     - ``model_chop_mean`` at every corner: 0.30 to 1.29 standard errors, and ``model_chop_runaway`` 0.20 to 0.31 V against 0.45 V (model, signoff sim at each of the five corners, extracted core). ``make chop-model``: 45 of 45 dithered points within three standard errors at inputs of 0.9003 V and +-0.2 V with vos at each corner's value, 0 and 385 uV. One output spreads by 285 to 336 uV at 0.9003 V and by 99 to 115 uV at +-0.2 V, and the gain error at +0.2 V is -8.7 to -15.4 uV against -(g/A) x 0.2 V of -9.0 to -15.5 uV.
    * - R30
      - The drift measurement failed to centre in the swapped state and had its sign wrong.
      - medium
