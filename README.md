@@ -57,6 +57,8 @@ unless the row is a chop row.
 | chopped offset, no mismatch, vin through 50 ohm and 1 kohm (own row) | within 20 uV | 11.7 uV (ss_cold) | chop_offset |
 | chopped offset, 20 seeds, kept code, -40, 27 and 125 C (own row) | within 20 uV | 16.4 uV | trim, tt |
 | chopped run: density error in either state, recovery after the swap (own rows) | at most 0.02, at most 4 cycles | 0, 0 | chop, tt |
+| chopped model through the decimator, 40 outputs at 0.9003 V: mean error in standard errors (own row) | at most 3 | 1.29 (ss_hot) | model |
+| chopped model through the decimator: largest excursion of the integrator from 0.9 V (own row) | at most 0.45 V | 0.305 V (ss_hot) | model |
 
 The model rows are figures of the model with each corner's parameters, taken from block runs on
 the extracted OTA, and of the transistor run it is compared with. The decimator rows are of its
@@ -104,6 +106,11 @@ netlist that the benches simulate, and `make layout-png` draws doc/layout.png fr
 (`MODEL_PARAMS=...`, by default the nominal tt file in tests/cases/). `make crossings` runs each block's shortest bench at the crossings of the supply, process,
 temperature and passive ranges that no sign-off corner holds (outside CI, about 85 CPU-minutes),
 and `make plots` redraws the datasheet's curves. The record "Crossings of the corners" gives the figures.
+`make chop-model` runs the model in chop mode through the decimator, 1024 outputs a point at
+0.9003 V and +-0.2 V, at the five corners' model-bench parameters, with vos at each corner's value,
+0 and 385 uV, with and without the dither (outside CI, about 30 CPU-minutes and 40 more for the
+model benches, or give CHOP_MODEL_PARAMS a folder that holds their parameter files), and redraws
+doc/chop_model.png.
 `make chop-sweep SWEEP_SAMPLES=20` runs the chopped offset over the three supplies, code 0 and the
 kept trim code, both source impedances and three temperatures for each mismatch seed (outside CI,
 about 14 CPU-minutes a seed), and lists every case in build/chop-sweep/cases.txt.
