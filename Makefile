@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup demo sim plots model-plots gds layout layout-png check signoff crossings chop-sweep test clean
+.PHONY: all setup demo sim plots model-plots gds layout layout-png check signoff crossings chop-sweep tone test clean
 
 all: test
 
@@ -96,6 +96,29 @@ chop-sweep: layout
 	signoff sim sweeps/leotrim_chop_sweep.toml chop_sweep --corner tt --samples $(SWEEP_SAMPLES) --out build/chop-sweep
 	$(PYTHON) tools/chop_offset.py --list build/chop-sweep > build/chop-sweep/cases.txt
 	@echo "every case: build/chop-sweep/cases.txt"
+
+# the -6 dBFS tone at tt on both netlists side by side, beside the model, outside CI
+# About two CPU-hours a netlist. The model's parameters come from a model bench run at tt, made
+# once while the tone runs go; its SNDR is taken on a record of the same length and window.
+TONE_OUT ?= build/tone
+TONE_SEEDS ?= 1 2 3
+TONE_PARAMS := $(TONE_OUT)/model/spec/model/tt/model_params.txt
+
+tone: layout
+	mkdir -p $(TONE_OUT)
+	rm -rf $(TONE_OUT)/extracted $(TONE_OUT)/schematic
+	signoff sim $(CONFIG) tone --corner tt --out $(TONE_OUT)/extracted > $(TONE_OUT)/extracted.log 2>&1 & extracted=$$!; \
+	signoff sim $(CONFIG) tone --corner tt --schematic --out $(TONE_OUT)/schematic > $(TONE_OUT)/schematic.log 2>&1 & schematic=$$!; \
+	echo "tone runs: $$extracted (extracted), $$schematic (schematic), logs in $(TONE_OUT)"; \
+	status=0; \
+	test -s $(TONE_PARAMS) || signoff sim $(CONFIG) model --corner tt --out $(TONE_OUT)/model > $(TONE_OUT)/model.log 2>&1 || status=1; \
+	wait $$extracted || status=1; wait $$schematic || status=1; \
+	for netlist in extracted schematic; do \
+		printf '%-10s ' $$netlist; grep '^tone tt:' $(TONE_OUT)/$$netlist.log || { echo failed; tail -3 $(TONE_OUT)/$$netlist.log; }; \
+	done; \
+	printf '%-10s ' model; \
+	$(PYTHON) tools/tone.py --params $(TONE_PARAMS) --seeds $(TONE_SEEDS) --work $(TONE_OUT)/model_runs | tr '\n' ' ' || status=1; \
+	echo; exit $$status
 
 test: check signoff
 

@@ -91,3 +91,49 @@ def test_cut_last_line(tmp_path):
 
 def test_missing_file(tmp_path):
     assert_fails(run(tmp_path / "absent.txt"))
+
+
+# Hann window, for records of 8192 cycles
+
+def test_hann_short_record():
+    # 8192 samples: 250 Hz bins, the tone in bin 4 and the band edge in bin 16
+    count = 8192
+    record = sine(count, TONE, 1.0) + sine(count, 3e3, 1e-3) + sine(count, 5e3, 0.1)
+    assert sndr_db(record, RATE, BAND, TONE, "hann") == pytest.approx(60.0, abs=0.01)
+    with pytest.raises(RecordError):
+        sndr_db(record, RATE, BAND, TONE)
+
+
+def test_hann_lobe():
+    # At 8192 samples the tone takes bins 2 to 6. A second tone at 1.25 kHz (bin 5) leaks into
+    # bins 4 to 6 and counts as tone, one at 2.75 kHz (bin 11) counts as noise.
+    count = 8192
+    near = sine(count, TONE, 1.0) + sine(count, 1.25e3, 1e-2)
+    apart = sine(count, TONE, 1.0) + sine(count, 2.75e3, 1e-2)
+    assert sndr_db(near, RATE, BAND, TONE, "hann") > 200
+    assert sndr_db(apart, RATE, BAND, TONE, "hann") == pytest.approx(40.0, abs=0.01)
+
+
+def test_hann_white_noise():
+    count = 2 ** 18
+    amplitude, sigma = 0.5, 5.7e-3
+    record = sine(count, TONE, amplitude) + np.random.default_rng(7).normal(0, sigma, count)
+    # noise bins 2 to 512 of 7.8125 Hz, less the tone's 5
+    expected = 10 * np.log10(count * amplitude ** 2 / (4 * 506 * sigma ** 2))
+    assert sndr_db(record, RATE, BAND, TONE, "hann") == pytest.approx(expected, abs=0.3)
+
+
+def test_hann_from_the_command_line(tmp_path):
+    bits = modulator_bits(8192, 0.5)
+    path = tmp_path / "bits.txt"
+    path.write_text("\n".join(str(int(bit)) for bit in bits) + "\n")
+    done = scripts.run("sndr.py", path, "--fs", RATE, "--band", BAND, "--tone", TONE, "--window", "hann")
+    value = scripts.figures(done)["sndr_db"]
+    assert value == pytest.approx(sndr_db(2 * bits - 1, RATE, BAND, TONE, "hann"), abs=1e-3)
+    done = scripts.run("sndr.py", path, "--fs", RATE, "--band", BAND, "--tone", TONE, "--window", "kaiser")
+    assert done.returncode != 0 and done.stdout == ""
+
+
+def test_unknown_window():
+    with pytest.raises(RecordError):
+        sndr_db(sine(8192, TONE, 1.0), RATE, BAND, TONE, "kaiser")

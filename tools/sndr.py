@@ -7,10 +7,14 @@ import sys
 
 import numpy as np
 
-# Blackman-Harris 4-term coefficients. Its main lobe is 4 bins either side, so the tone takes
-# that many bins each way, and the noise starts past the lobe of what is left at DC.
-HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
-LOBE_BINS = 4
+# Cosine-sum windows: coefficients and the main lobe's half-width in bins. The tone takes that
+# many bins each way, and the noise starts past the lobe of what is left at DC. The 4-term
+# Blackman-Harris suits the model's long records. Hann's narrower lobe leaves noise bins in the
+# band of a record of 8192 cycles (250 Hz bins, the tone in bin 4 and the band edge in bin 16).
+WINDOWS = {
+    "blackman-harris": ((0.35875, 0.48829, 0.14128, 0.01168), 4),
+    "hann": ((0.5, 0.5), 2),
+}
 
 
 class RecordError(Exception):
@@ -39,23 +43,30 @@ def read_samples(path):
     return samples
 
 
-def blackman_harris(count):
+def cosine_window(count, window):
     phase = 2 * np.pi * np.arange(count) / count
-    return sum((-1) ** k * weight * np.cos(k * phase) for k, weight in enumerate(HARRIS))
+    return sum((-1) ** k * weight * np.cos(k * phase) for k, weight in enumerate(WINDOWS[window][0]))
 
 
-def sndr_db(samples, rate, band, tone):
+def blackman_harris(count):
+    return cosine_window(count, "blackman-harris")
+
+
+def sndr_db(samples, rate, band, tone, window="blackman-harris"):
+    if window not in WINDOWS:
+        raise RecordError(f"no window {window!r}")
+    lobe = WINDOWS[window][1]
     count = len(samples)
     resolution = rate / count
     tone_bin = int(round(tone / resolution))
     band_bin = int(np.floor(band / resolution + 1e-9))
-    if tone_bin < 2 * LOBE_BINS or tone_bin + LOBE_BINS > band_bin or band_bin > count // 2:
+    if tone_bin < 2 * lobe or tone_bin + lobe > band_bin or band_bin > count // 2:
         raise RecordError(f"{count} samples leave too few bins around the tone and in the band")
 
-    spectrum = np.fft.rfft((samples - np.mean(samples)) * blackman_harris(count))
+    spectrum = np.fft.rfft((samples - np.mean(samples)) * cosine_window(count, window))
     power = np.abs(spectrum) ** 2
-    tone_bins = np.arange(tone_bin - LOBE_BINS, tone_bin + LOBE_BINS + 1)
-    noise_bins = np.setdiff1d(np.arange(LOBE_BINS, band_bin + 1), tone_bins)
+    tone_bins = np.arange(tone_bin - lobe, tone_bin + lobe + 1)
+    noise_bins = np.setdiff1d(np.arange(lobe, band_bin + 1), tone_bins)
     noise = np.sum(power[noise_bins])
     if noise <= 0:
         raise RecordError("no noise in the band")
@@ -68,10 +79,11 @@ def main():
     parser.add_argument("--fs", type=float, required=True)
     parser.add_argument("--band", type=float, required=True)
     parser.add_argument("--tone", type=float, required=True)
+    parser.add_argument("--window", choices=sorted(WINDOWS), default="blackman-harris")
     args = parser.parse_args()
 
     try:
-        value = sndr_db(read_samples(args.file), args.fs, args.band, args.tone)
+        value = sndr_db(read_samples(args.file), args.fs, args.band, args.tone, args.window)
     except RecordError as error:
         print(f"{os.path.basename(sys.argv[0])}: error: {args.file}: {error}", file=sys.stderr)
         sys.exit(1)
