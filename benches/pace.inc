@@ -19,15 +19,15 @@
 * evaluation, breakpoints from 6 ns before p1 rises to 6.5 ns after
 * With the step free to grow between the windows, p1 rose up to 4.4 ns before its usual time in
 * some cycles (tt), so the window reaches well before it.
+* No two sources share a corner. Past about 2 ms into a run, two corners at one instant, each
+* computed by its own source, land a few ulps apart, which ngspice no longer merges, and the
+* step after the first is too short to advance time. pace4 ends its fall 100 ns later, in the
+* quiet part of the cycle, so that 4 ns is pace3's corner alone.
 Vpace0 pace0 0 PULSE(0 1 {tclk0+1n+tdecide-6n} 1n 1n 0.5n {tper})
 Rpace0 pace0 0 1k
-Vpace1 pace1 0 PULSE(0 1 {tclk0+1n+tdecide-3.5n} 1n 1n 0.5n {tper})
-Rpace1 pace1 0 1k
-Vpace2 pace2 0 PULSE(0 1 {tclk0+1n+tdecide-1n} 1n 1n 0.5n {tper})
-Rpace2 pace2 0 1k
 Vpace3 pace3 0 PULSE(0 1 {tclk0+1n+tdecide+1.5n} 1n 1n 0.5n {tper})
 Rpace3 pace3 0 1k
-Vpace4 pace4 0 PULSE(0 1 {tclk0+1n+tdecide+4n} 1n 1n 0.5n {tper})
+Vpace4 pace4 0 PULSE(0 1 {tclk0+1n+tdecide+5n} 0.5n 100n 1n {tper})
 Rpace4 pace4 0 1k
 
 * decision, a breakpoint every 0.25 ns from 2.5 ns before p1 rises to 1.25 ns after
@@ -42,8 +42,9 @@ Rdense2 dense2 0 1k
 Vdense3 dense3 0 PULSE(0 1 {tclk0+1n+tdecide+0.5n} 0.25n 0.25n 0.25n {tper})
 Rdense3 dense3 0 1k
 
-* reset, breakpoints from 1.5 ns before p1 falls to 3.5 ns after
+* reset, breakpoints from 1.5 ns before p1 falls to 3.5 ns after, the second source ending its
+* fall 100 ns later for the same reason
 Vreset0 reset0 0 PULSE(0 1 {tclk0+1n+tper/2+treset-1.5n} 1n 1n 0.5n {tper})
 Rreset0 reset0 0 1k
-Vreset1 reset1 0 PULSE(0 1 {tclk0+1n+tper/2+treset+1n} 1n 1n 0.5n {tper})
+Vreset1 reset1 0 PULSE(0 1 {tclk0+1n+tper/2+treset+2n} 0.5n 100n 1n {tper})
 Rreset1 reset1 0 1k

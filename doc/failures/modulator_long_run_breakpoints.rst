@@ -1,0 +1,48 @@
+Long modulator runs stopping on shared pacing corners
+=====================================================
+
+A -6 dBFS tone run of 8192 counted cycles (tt, schematic) stopped at 3.632 ms, about cycle 7430,
+with "Timestep too small ... trouble with node vclk#branch", while the same deck on the extracted
+core ran to the end. No 272-cycle run had shown it.
+
+The cause is time arithmetic. ngspice (built with XSPICE, as here) merges two breakpoints only
+when they are closer than 10 times its smallest step, and the smallest step is 1e-11 of the
+largest, so with the 5 ns step limit of the modulator benches breakpoints merge within
+5e-19 s. A double resolves 4.3e-19 s between 1.95 and 3.91 ms and 8.7e-19 s above. The old
+pacing had nine instants a cycle where two sources put a corner (pace0 ending where pace1 began,
+pace1 and pace2 on dense corners, pace3 ending where pace4 began, reset0 ending where reset1
+began). Each source computes its next corner from the time point it is at, so the two land a
+few units in the last place apart. Early in a run that is far below 5e-19 s and they merge. Late
+in a run they stay two breakpoints, and at the first one ngspice takes a step of a tenth of the
+gap, too short to change the time. A Newton failure at such a step is answered by cutting it
+eightfold, which is already below the smallest step, and the run stops.
+
+This was measured with the pacing sources and the clock alone (a 20 fF load on clk, tdecide
+21.0 ns, 200 cycles from the given start):
+
+=================  ==========================  ==========================
+clock start        old pacing                  new pacing
+=================  ==========================  ==========================
+3 us               shortest step 9.5 ps        shortest step 2.1 ps
+3.5 ms             shortest step 3.4 ps        shortest step 3.4 ps
+4.0 ms             18,992 steps under 1 fs,    shortest step 3.4 ps
+                   3,900 of them zero
+8.0 ms             not run                     shortest step 3.4 ps
+=================  ==========================  ==========================
+
+The sub-femtosecond steps fell exactly on the shared corners (18.5, 19.5, 20.0, 21.0, 22.0,
+22.5, 23.5 and 26.0 ns after clk). Between 1.95 and 3.91 ms only corners two or more units
+apart stay separate, which fits the tone run stopping only after thousands of cycles. Setting
+`.option minbreak` had no effect on any of this in the installed ngspice (not even at 2 ns).
+
+The pacing now takes every instant from one source. pace1 and pace2 are gone, because each of
+their corners was also a corner of another source. pace4 and reset1 now begin one corner later,
+with a 0.5 ns rise and a 100 ns fall, so they give 5, 5.5 and 6.5 ns after p1 rises and 2, 2.5
+and 3.5 ns after it falls as before, plus one corner each about 100 ns later, in the quiet part
+of the cycle. Inside the evaluation and reset windows the breakpoints are the same instants as
+before.
+
+The ones bench at tt (extracted, 272 cycles) keeps its figures with the new pacing: density
+0.750, 0 wrong decisions of 273, power 0.17814 mW. It takes 99,632 points against 97,597. Its
+shortest step was 5 fs under the old pacing and is 0.31 ps now. The pre-run's p1 delay moved
+from 21.00 to 20.88 ns.
