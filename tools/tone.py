@@ -68,15 +68,16 @@ def main():
         fail(script, "skip must be 0 or more and count 1 or more")
 
     figures = {}
-    try:
-        if args.file is not None:
+    if args.file is not None:
+        try:
             figures.update(transistor_figures(args.file, args.vdd, args.skip, args.count))
-        if args.params is not None:
+        except (WaveError, RecordError) as error:
+            fail(script, f"{args.file}: {error}")
+    if args.params is not None:
+        try:
             figures.update(model_figures(args.params, args.seeds, args.work, args.skip, args.count))
-    except (WaveError, RecordError, ModelError) as error:
-        fail(script, str(error))
-    except (OSError, ValueError) as error:
-        fail(script, f"{args.params}: {error}")
+        except (ModelError, RecordError, OSError, ValueError) as error:
+            fail(script, f"{args.params}: {error}")
     print_figures(figures)
 
 
