@@ -89,7 +89,7 @@ crossings: layout
 	exit $$status
 
 # chopped offset over supplies, codes and source impedances, one mismatch seed a run, outside CI
-# About 12 CPU-minutes a seed here; SWEEP_SAMPLES=2 runs seeds 1 and 2.
+# About 16 CPU-minutes a seed here; SWEEP_SAMPLES=2 runs seeds 1 and 2.
 SWEEP_SAMPLES ?= 20
 
 chop-sweep: layout

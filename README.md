@@ -113,7 +113,8 @@ model benches, or give CHOP_MODEL_PARAMS a folder that holds their parameter fil
 doc/chop_model.png.
 `make chop-sweep SWEEP_SAMPLES=20` runs the chopped offset over the three supplies, code 0 and the
 kept trim code, both source impedances and three temperatures for each mismatch seed (outside CI,
-about 14 CPU-minutes a seed), and lists every case in build/chop-sweep/cases.txt.
+about 16 CPU-minutes a seed), and lists every case in build/chop-sweep/cases.txt. Over the 20
+seeds its 720 cases gave -5.2 to +18.0 uV (chop_sweep, tt, extracted core).
 
 The project needs these tools on the machine: ngspice, Magic and netgen, Icarus Verilog 13,
 Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout (`$PYTHON_EXE` with its
