@@ -35,6 +35,29 @@ The sub-femtosecond steps fell exactly on the shared corners (18.5, 19.5, 20.0, 
 apart stay separate, which fits the tone run stopping only after thousands of cycles. Setting
 `.option minbreak` had no effect on any of this in the installed ngspice (not even at 2 ns).
 
+The stop was then reproduced without a long run. The ones deck ran as usual through its supply
+ramp and DC input, with the clock and the pacing starting at 4.0 ms, for 300 cycles at tt:
+
+==========  ========  =======================================  ==========================
+netlist     pacing    result                                   steps under 1 fs
+==========  ========  =======================================  ==========================
+schematic   old       stopped at 4.0811 ms (cycle 166),        18,151 (3,356 zero)
+                      "Timestep too small ... timestep =
+                      6.25e-21: trouble with node vclk#branch"
+schematic   new       300 cycles, density 0.750, no wrong      none (shortest 0.83 ps)
+                      decision, 108,417 points
+extracted   old       300 cycles, density 0.750, no wrong      30,575 (6,188 zero)
+                      decision, 167,756 points
+extracted   new       300 cycles, density 0.750, no wrong      none (shortest 13 fs)
+                      decision, 108,870 points
+==========  ========  =======================================  ==========================
+
+The stop came 20.8 ns after clk, where pace1's fall ended and dense1's fall and pace2's rise
+began. The points are counted from the clock's start. The same deck started at 3.5 ms with the
+old pacing ran its 300 cycles on both netlists, the schematic at a density of 0.746 (one count
+in 256 off) and with a 6.7 mV contradiction. Each of these runs took 18 to 28 CPU-minutes, most
+of it before the clock starts, where the 5 ns step limit holds as well.
+
 The pacing now takes every instant from one source. pace1 and pace2 are gone, because each of
 their corners was also a corner of another source. pace4 and reset1 now begin one corner later,
 with a 0.5 ns rise and a 100 ns fall, so they give 5, 5.5 and 6.5 ns after p1 rises and 2, 2.5
@@ -43,6 +66,7 @@ of the cycle. Inside the evaluation and reset windows the breakpoints are the sa
 before.
 
 The ones bench at tt (extracted, 272 cycles) keeps its figures with the new pacing: density
-0.750, 0 wrong decisions of 273, power 0.17814 mW. It takes 99,632 points against 97,597. Its
+0.750, 0 wrong decisions of 273, power 0.17814 mW. It takes 99,632 points against 97,597, and its
 shortest step was 5 fs under the old pacing and is 0.31 ps now. The pre-run's p1 delay moved
-from 21.00 to 20.88 ns.
+from 21.00 to 20.88 ns. Run in turn with the old pacing on this machine (two pairs), it took
+0.99 times the old run's CPU time (0.92 to 1.06).
