@@ -7,15 +7,15 @@ core ran to the end. No 272-cycle run had shown it.
 
 The cause is time arithmetic. ngspice (built with XSPICE, as here) merges two breakpoints only
 when they are closer than 10 times its smallest step, and the smallest step is 1e-11 of the
-largest, so with the 5 ns step limit of the modulator benches breakpoints merge within
-5e-19 s. A double resolves 4.3e-19 s between 1.95 and 3.91 ms and 8.7e-19 s above. The old
-pacing had nine instants a cycle where two sources put a corner (pace0 ending where pace1 began,
-pace1 and pace2 on dense corners, pace3 ending where pace4 began, reset0 ending where reset1
-began). Each source computes its next corner from the time point it is at, so the two land a
-few units in the last place apart. Early in a run that is far below 5e-19 s and they merge. Late
-in a run they stay two breakpoints, and at the first one ngspice takes a step of a tenth of the
-gap, too short to change the time. A Newton failure at such a step is answered by cutting it
-eightfold, which is already below the smallest step, and the run stops.
+largest, so with the 5 ns step limit of the modulator benches breakpoints merge within 5e-19 s.
+A double resolves 4.3e-19 s between 1.95 and 3.91 ms and 8.7e-19 s above. The old pacing had
+nine instants a cycle where two sources put a corner (every corner of pace1 and pace2, pace3's
+last corner with pace4's first, and reset0's last with reset1's first). Each source computes its
+next corner from the time point it is at, so the two land a few units in the last place apart.
+Early in a run that is far below 5e-19 s and they merge. Late in a run they stay two
+breakpoints, and at the first one ngspice takes a step of a tenth of the gap, too short to
+change the time. A Newton failure there cuts the step eightfold, below the smallest step, and
+the run stops (the reproduction below ended on 6.25e-21 s, an eighth of the smallest step).
 
 This was measured with the pacing sources and the clock alone (a 20 fF load on clk, tdecide
 21.0 ns, 200 cycles from the given start):
