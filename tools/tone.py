@@ -23,7 +23,9 @@ WINDOW = "hann"
 
 def transistor_figures(path, vdd, skip, count):
     names = ["v(clk)", "v(dout)", "v(xmod.p1)", "v(xmod.vout)", "v(ref09)"]
-    wave = read_columns(path, names)
+    # Contiguous columns: np.interp copies a strided column on every call, which took minutes over
+    # the 8224 decisions of a record of 3 million points.
+    wave = {name: np.ascontiguousarray(values) for name, values in read_columns(path, names).items()}
     bits, _ = sample_bits(wave, vdd, skip, count)
     overdrive, made = decisions(wave, vdd, "v(xmod.p1)", "v(xmod.vout)", "v(ref09)")
     if len(made) < skip + count:
