@@ -144,9 +144,8 @@ Review of the built specification and of the chop-mode plan
 
 Once every row was signed off, a reading of the netlists, scripts and documents, a CI run from a
 clean clone and runs at cases outside the configuration added R20 to R26, R32 and R33. A reading
-of the plan for the global chop mode against the landed circuit added R27 to R31. R32 belongs to
-a long tone run on transistors, which is not built yet. It stands in the list of open items and
-has no fix here.
+of the plan for the global chop mode against the landed circuit added R27 to R31. R32's stop is
+mended, but its schematic tone run made one wrong decision, which stays in the list of open items.
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +219,8 @@ has no fix here.
    * - R32
      - A long modulator run on the schematic stopped with "timestep too small".
      - medium
-     - Not mended yet.
-     - Open item.
+     - Two pacing sources put a corner at the same instant nine times a cycle. Past about 2 ms a double resolves less than ngspice's merging distance (5e-19 s at the 5 ns step limit), so the two corners stay apart and the step between them cannot advance time. The pacing now takes every instant from one source, with the same breakpoints inside the latch windows.
+     - Late-started ones runs at tt, 300 cycles from 4 ms: the old pacing stopped on the schematic at 4.0811 ms with the same message, and the new pacing ran both netlists to the end (failure note on long-run breakpoints). ``make tone``, 8,192 cycles at tt, Hann window: 61.8 dB on the extracted core with no wrong decision, against 66.6 to 67.4 dB for the model over three noise seeds and 63.8 to 67.3 dB without noise. The schematic run completed but made one wrong decision (250 mV at cycle 1,703) and read 51.6 dB, which stays open. The ones bench keeps 0.750 and no wrong decision at tt, sf_cold and fs_hot (extracted core), and a ones run costs 0.99 times the old pacing's CPU (farm-bench, two pairs).
    * - R33
      - ``make demo``, the README's first command, failed on a fresh clone.
      - high

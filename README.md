@@ -111,6 +111,10 @@ and `make plots` redraws the datasheet's curves. The record "Crossings of the co
 0 and 385 uV, with and without the dither (outside CI, about 30 CPU-minutes and 40 more for the
 model benches, or give CHOP_MODEL_PARAMS a folder that holds their parameter files), and redraws
 doc/chop_model.png.
+`make tone` runs a -6 dBFS 1 kHz tone for 8,192 counted cycles on the transistors at tt, on the
+extracted and the schematic OTA side by side, beside the model on the same record (outside CI,
+two to two and a half CPU-hours a netlist). It gave 61.8 dB on the extracted core against 66.6 to
+67.4 dB for the model, and the schematic run's one wrong decision is an open item.
 `make chop-sweep SWEEP_SAMPLES=20` runs the chopped offset over the three supplies, code 0 and the
 kept trim code, both source impedances and three temperatures for each mismatch seed (outside CI,
 about 16 CPU-minutes a seed), and lists every case in build/chop-sweep/cases.txt. Over the 20
