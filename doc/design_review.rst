@@ -205,7 +205,7 @@ mended, but its schematic tone run made one wrong decision, which stays in the l
      - A 5 uV model target sits under the gain error, the dead band and the spread of one chopped word.
      - medium
      - The model's chopped figure is the mean error of many outputs through the RTL decimator, judged against three standard errors (the outputs' spread over the square root of their number). The gain error, the slope between -0.2 and +0.2 V, is stated apart and taken out before the judgement. The model bench runs 40 outputs at 0.9003 V at each corner in CI, and ``make chop-model`` runs 1024 outputs a point outside CI.
-     - ``model_chop_mean`` at every corner: 0.30 to 1.29 standard errors, and ``model_chop_runaway`` 0.20 to 0.31 V against 0.45 V (model, signoff sim at each of the five corners, extracted core). ``make chop-model``: 45 of 45 dithered points within three standard errors at inputs of 0.9003 V and +-0.2 V with vos at each corner's value, 0 and 385 uV. One output spreads by 285 to 336 uV at 0.9003 V and by 99 to 115 uV at +-0.2 V, and the gain error at +0.2 V is -8.7 to -15.4 uV against -(g/A) x 0.2 V of -9.0 to -15.5 uV.
+     - ``model_chop_mean`` at every corner: 0.30 to 1.29 standard errors, and ``model_chop_runaway`` 0.20 to 0.31 V against 0.45 V (model, CI run, five corners, extracted core). ``make chop-model``: 45 of 45 dithered points within three standard errors at inputs of 0.9003 V and +-0.2 V with vos at each corner's value, 0 and 385 uV. One output spreads by 285 to 336 uV at 0.9003 V and by 99 to 115 uV at +-0.2 V, and the gain error at +0.2 V is -8.7 to -15.4 uV against -(g/A) x 0.2 V of -9.0 to -15.5 uV.
    * - R30
      - The drift measurement failed to centre in the swapped state and had its sign wrong.
      - medium

@@ -79,12 +79,12 @@ The planted circuit faults are caught as well: the clock generator's phase 2 gat
 phase 1 (nonoverlap, -10.6 ns at ss_cold), the low DAC level wired to ref06 (model_step, 100.0 mV
 at every corner), the DAC select not inverted in the swapped state (chop_recovery, 80 cycles), a
 decimator difference one sample short (decimator_bench, 191 failures), and a dither that steps
-again at the swap (decimator_bench, 70,862 failures). The two decimator figures are from the
-decimator bench on a patched copy, run by hand.
+again at the swap (decimator_bench, 70,862 failures).
 
-The whole CI run used 8,460 s of CPU (141 CPU-minutes) in 3,088 s of wall time on 8 cores with
-signoff at three jobs, within the budget of 150 CPU-minutes. The ones bench at tt, run first by
-`make demo`, took 244 s of it, which gives the scale for a machine of another speed.
+The whole CI run used 9,610 s of CPU (160.2 CPU-minutes) in 3,518 s of wall time on 8 cores with
+signoff at three jobs, over the budget of 150 CPU-minutes, which stands in the open items. The
+ones bench at tt, run first by `make demo`, took 313 s of it, against 244 s in the CI run before
+(141 CPU-minutes), which gives the scale for a machine of another speed.
 
 The datasheet has the pins, the timing, the trim procedure and the chop mode. Every row that is
 not met and every part not built yet stands in `signoff/pending`.
