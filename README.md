@@ -48,7 +48,7 @@ unless the row is a chop row.
 | OTA input noise at 10 kHz, estimated from .noise (stretch) | below 40 nV/rtHz | 53.1 nV/rtHz at tt, 58.4 at ff_hot, not met | ota_noise |
 | SNDR in 4 kHz at -6 dBFS, 1 kHz (model, each corner's parameters) | at least 60 dB | 64.8 dB (tt) | model |
 | model against transistors, ones density at +0.2 V | within 0.01 | 0 at every corner | model |
-| model state against the transistor run's, 256 cycles (own row) | at most 25 mV | 6.8 mV (tt) | model |
+| model state against the transistor run's, 256 cycles (own row) | at most 25 mV | 6.7 mV (ff_hot) | model |
 | model state against a transistor integrator, eight set steps (own row) | at most 0.4 mV | 0.098 mV (ff_hot) | model_step |
 | decimator: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | decimator (Icarus, model bitstream) |
 | routed decimator: violations, worst slack slow and fast | 0, at least 0 ns | 0; 0.86 ns and 0.26 ns (hold) | flow (OpenROAD, sky130hd) |
@@ -83,7 +83,7 @@ again at the swap (decimator_bench, 70,862 failures).
 
 The whole CI run used 9,610 s of CPU (160.2 CPU-minutes) in 3,518 s of wall time on 8 cores with
 signoff at three jobs, over the budget of 150 CPU-minutes, which stands in the open items. The
-ones bench at tt, run first by `make demo`, took 313 s of it, against 244 s in the CI run before
+ones bench at tt, run first by `make demo`, took 315 s of it, against 244 s in the CI run before
 (141 CPU-minutes), which gives the scale for a machine of another speed.
 
 The datasheet has the pins, the timing, the trim procedure and the chop mode. Every row that is
